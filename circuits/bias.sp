@@ -4,15 +4,21 @@
 * Brokaw cell. The loop holds Q1 and Q2 at equal collector current, so
 * VBG = Vbe(Q2) + 2 (R1/R2) V_T ln 8. The kit's Vbe falls only 0.9 mV/K, so the
 * flat point is near 1.07 V rather than the textbook 1.2 V.
-XQ1 x vbg e1 VSS npn13G2 Nx=8 ; 8:1 emitter ratio, V_T ln 8 = 54 mV
+XQ1 xq vbg e1 VSS npn13G2 Nx=8 ; 8:1 emitter ratio, V_T ln 8 = 54 mV
 XR2 e1 e VSS rppd w=1u l=3.58u b=0 ; 1.0 kohm, 54 uA per side
 XQ2 d2 vbg e VSS npn13G2 Nx=1
 XR1A e r1 VSS rppd w=1u l=3.58u b=0 ; R1/R2 = 2.6 sets the zero of the I x R drift
 XR1B r1 r2 VSS rppd w=1u l=3.58u b=0
 XR1C r2 VSS VSS rppd w=1.67u l=3.58u b=0
-XMP1 x d2 VCC VCC sg13_hv_pmos w=200u l=0.5u ng=20 ; wide, so |Vgs| stays near Vth at ss_cold
+XMP1 xq d2 VCC VCC sg13_hv_pmos w=200u l=0.5u ng=20 ; wide, so |Vgs| stays near Vth at ss_cold
 XMP2 d2 d2 VCC VCC sg13_hv_pmos w=200u l=0.5u ng=20
 XCC vbg x cap_cmim w=48.3u l=48.3u ; 3.5 pF Miller, core loop crosses near 8 MHz
+
+* LOOP BREAKS
+* Each loop passes exactly one of these 0 V sources, where the loop-gain benches
+* inject. Every path of a loop must keep passing it.
+VLOOP_CORE xq x 0
+VLOOP_HELPER c cq 0
 
 * REFERENCE CURRENT
 * Every rppd here has the 3.58 um length of R_C, so the contact heads are the same
@@ -37,7 +43,7 @@ XMS3 s d2 VCC VCC sg13_hv_pmos w=40u l=0.5u ng=4 ; 1/5 copy of Q2's current
 * the sinks about 10 %/V of output conductance. MPS, RQ and MPO then supply the base
 * current of 48 units, which a diode alone would take from the reference.
 XMR c x VCC VCC sg13_hv_pmos w=1000u l=0.5u ng=100 ; 5 x M3
-XQC c VB_PAIR cr VSS npn13G2 Nx=1
+XQC cq VB_PAIR cr VSS npn13G2 Nx=1
 XQR cr VMIR VSS VSS npn13G2 Nx=1 ; reference for the unit sink
 XMPS q c VCC VCC sg13_hv_pmos w=100u l=0.5u ng=10 ; wide, so c sits high enough for QC
 XRQ q VSS VSS rppd w=0.5u l=38.6u b=0 ; 20 kohm, keeps the pole at q near 80 MHz
