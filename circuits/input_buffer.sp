@@ -15,8 +15,8 @@ XQN colp tapn emitn VSS npn13G2 Nx=8
 XRDEG emitp emitn VSS rppd w=10u l=2.115u b=0 ; 62 ohm, 50 in the plan, spent on the third harmonic at 0 dBm
 XSINKP emitp VMIR VSS VSS npn13G2 Nx=6 ; 3 mA
 XSINKN emitn VMIR VSS VSS npn13G2 Nx=6
-XRCP VCC colp VSS rppd w=8u l=3.58u b=0 ; 125 ohm, 0.375 V drop
-XRCN VCC coln VSS rppd w=8u l=3.58u b=0
+XRCP VCC colp VSS rppd w=7.15u l=3.58u b=0 ; 140 ohm, 0.42 V drop
+XRCN VCC coln VSS rppd w=7.15u l=3.58u b=0
 
 * COUPLING TO THE PRE-EFS
 * Bottom plates sit on the collectors, where the plate load costs less.

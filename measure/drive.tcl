@@ -68,7 +68,7 @@ foreach {name frequency} $runs {
     foreach hbt $hbts {
         lassign [vce_span $table $hbt] most least
         lappend vce_max $most
-        lappend vce_min $least
+        lappend vce_min [list $least [lindex $hbt 0] $name]
         if {[probes::is_follower $hbt]} {
             set current [wak::column $table @q.[lindex $hbt 0].qnpn13g2\[ie\]]
             lappend ef_least [list [expr {-1000.0 * [wak::most $current]}] [lindex $hbt 0] $name]
@@ -88,7 +88,10 @@ wak::report phase_error_max_deg [wak::most $magnitudes]
 wak::report vce_max_v [wak::most $vce_max]
 wak::report vce_min_dc_v [lindex $dc_least 0]
 puts "note: least DC Vce is on [lindex $dc_least 1]"
-wak::report vce_min_v [wak::least [concat $vce_min [lindex $dc_least 0]]]
+set cycle_least [lindex [lsort -real -index 0 $vce_min] 0]
+wak::report vce_min_cycle_v [lindex $cycle_least 0]
+puts "note: least Vce over the 0 dBm cycle is on [lindex $cycle_least 1] at [lindex $cycle_least 2]"
+wak::report vce_min_v [wak::least [list [lindex $cycle_least 0] [lindex $dc_least 0]]]
 wak::report idd_ma [wak::most $idd]
 set worst_delay {}
 foreach delay $delays {
