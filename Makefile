@@ -14,7 +14,7 @@ generated: benches/hbt_probes.inc benches/nodeset.inc
 benches/hbt_probes.inc: tools/probes.tcl $(wildcard circuits/*.sp)
 	$(TCLSH) tools/probes.tcl $@
 
-benches/nodeset.inc: tools/nodeset.tcl benches/blocks/nodeset_op.sp benches/dut.inc $(wildcard circuits/*.sp)
+benches/nodeset.inc: tools/nodeset.tcl tools/corners.tcl benches/blocks/nodeset_op.sp benches/dut.inc $(wildcard circuits/*.sp)
 	$(TCLSH) tools/nodeset.tcl $@
 
 # Both files are rebuilt from source and must equal the committed ones

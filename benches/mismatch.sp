@@ -9,6 +9,9 @@ Rlo_n lon_s lon 50
 .save v(ip) v(in) v(qp) v(qn)
 
 .control
+* nodeset at the corner's temperature
+alterparam tnode = $temp
+reset
 set wr_singlescale
 set wr_vecnames
 ac lin 1 3g 3g

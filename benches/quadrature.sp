@@ -7,6 +7,9 @@ Vcc vcc 0 {vdd}
 .save v(ip) v(in) v(qp) v(qn) v(xdut.vb_pair)
 
 .control
+* nodeset at the corner's temperature
+alterparam tnode = $temp
+reset
 set wr_singlescale
 set wr_vecnames
 op

@@ -13,9 +13,9 @@ Rattach_n lon_s lon 1m
 Vsense ip in dc 0 ac 0 portnum 2 z0 1meg
 
 .control
-* Newton from the zero guess fails at some corners, so every op point comes from a
-* 200 ns supply ramp, which the start-up leg must bring up.
-
+* nodeset at the corner's temperature
+alterparam tnode = $temp
+reset
 set wr_singlescale
 set wr_vecnames
 op
