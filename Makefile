@@ -54,5 +54,9 @@ supply-sweep:
 	$(BLOCKRUN) benches/blocks/bias_supply_sweep.sp ss_cold build/blocks/sweep
 	$(BLOCKRUN) benches/blocks/bias_supply_sweep.sp ff_cold build/blocks/sweep
 
+# The four crossings that the signed-off corners leave out, whole circuit and input buffer
+crossings:
+	$(TCLSH) tools/crossings.tcl
+
 clean:
 	rm -rf build
