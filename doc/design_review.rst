@@ -73,3 +73,37 @@ showed. A run marked "not built yet" stands in ``signoff/pending``.
      - Fixed. ``drive`` at tt with R_deg of 50, 62 and 75 ohm gave 3.23, 2.09 and 1.50 degrees and a gain of -1.35, -2.60 and -3.77 dB. With 62 ohm the row's worst is 2.24 degrees (tt) and the gain row's worst is -3.54 dB (ss_hot).
 
 Figures without a run named come from the ``signoff run`` of ``make test`` in a fresh clone at commit 4a30180, which gave the same figures for these rows as the runs at commits 0f4b750 and 9a56946.
+
+Second round
+------------
+
+The first cut was then read as a design review reads it: its netlists, the waveforms of the
+drive and power-up benches at the five corners, and decks rerun on its netlists (D1 to D5). A
+fresh reviewer read the revised plan for the drawn core, start-up and stability together with
+the first cut, and worked cases by hand (E1 to E5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it showed
+   * - D3, E1
+     - The gain row held by only 0.46 dB at ss_hot (-3.54 dB) on the schematic, and the drawn core is budgeted to cost up to 0.35 dB.
+     - high
+     - R_C from 125 to 140 ohm by width, so that its length and the bias's tracking stay. Follower current was not raised (the supply is near its limit and it buys about 0.13 dB), and R_deg and the tap were left alone to keep the zero-crossing and P1dB margins.
+     - ``sparam`` at the five corners (commit 81d25eb): worst gain -2.75 dB at ss_hot, 1.25 dB of margin. ``p1db``: 2.15 dBm at ss_cold, 2.39 dBm at tt. ``drive``: zero-crossing error 2.22 degrees at tt, largest Vce 1.30 V. Forward Vbc of the pair at the 0 dBm peak 0.50 V at tt, inside 0.55 V.
+   * - D4
+     - Every bench at ss_cold and 30 of 150 mismatch samples took ngspice's transient op point.
+     - medium
+     - The nodeset is interpolated in supply and temperature between the live states at the four outer corners, and every bench sets it to its corner's temperature.
+     - ``sparam`` and ``drive`` at tt and ss_cold and ``mismatch`` with 30 samples at the five corners (commit 75277b6): no fallback in any run, gain moved by 0.002 dB at ss_cold, mismatch row unchanged (-1.65 to +1.24 degrees at ss_cold).
+   * - D5
+     - The least Vce over the 0 dBm cycle (0.389 V at ss_cold) was under the card's 0.4 V, and the drive bench did not name the device.
+     - low
+     - The drive bench names the device at the least Vce over the cycle. The dips are kept, because the model stays forward-active there (design notes, "Vce over the LO cycle").
+     - ``drive``: the pair's sink at 0.389 V (ss_cold) and, with R_C of 140 ohm, the pair at 0.335 V (ss_hot), both at 1.5 GHz. ``hbt_low_vce.sp`` at tt, ss_cold, ss_hot and ff_cold: collector current unchanged within 0.01% and |h21| at 6 GHz down 8 to 16% at 0.33 V of Vce, with no knee.
+
