@@ -1,0 +1,46 @@
+Wakquad loop gain of the bias core, broken at VLOOP_CORE by Tian's method
+.include dut.inc
+.include nodeset.inc
+.param vdd=1.8
+* The op point and the .ac runs take supply_start at vdd, a steady supply. The ramp then starts from 0 V.
+.param supply_start={vdd} ramp=100n
+Vcc vcc 0 dc {vdd} pwl(0 {supply_start} 10n {supply_start} {10n + ramp} {vdd})
+Rlo lop lon 100
+
+* CURRENT PROBE
+* Injects into x, the forward side of the break (M3, MR and CC). VLOOP_CORE runs from
+* xq, the return side, to x, so its current flows from the return side to the forward side.
+Iprobe 0 xdut.xbias.x dc 0 ac 0
+
+.save v(xdut.xbias.x) v(xdut.xbias.xq) v(xdut.xbias.vbg) v(xdut.xbias.c) v(xdut.vmir) i(v.xdut.xbias.vloop_core)
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let op_x = v(xdut.xbias.x)
+let op_vbg = v(xdut.xbias.vbg)
+let op_c = v(xdut.xbias.c)
+let op_vmir = v(xdut.vmir)
+wrdata loopgain_op.dat op_x op_vbg op_c op_vmir
+
+* VOLTAGE INJECTION, THEN CURRENT INJECTION
+alter @v.xdut.xbias.vloop_core[acmag] = 1
+ac dec 40 100 20g
+let fwd = v(xdut.xbias.x)
+let ret = v(xdut.xbias.xq)
+alter @v.xdut.xbias.vloop_core[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 100 20g
+let fwd = ac1.fwd
+let ret = ac1.ret
+let iloop = i(v.xdut.xbias.vloop_core)
+wrdata loopgain_ac.dat fwd ret iloop
+
+* 100 NS RAMP
+alterparam supply_start = 0
+reset
+tran 100p 2.11u 2.1u 1n
+wrdata loopgain_ramp.dat v(xdut.xbias.x) v(xdut.xbias.vbg) v(xdut.xbias.c) v(xdut.vmir)
+.endc
+.end
