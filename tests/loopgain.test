@@ -5,6 +5,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root measure loopgain.tcl]
 source $script
 
+# Bench folders of the script tests go under build/ and are removed at the end
+set scratch [file join $root build loopgain_test]
+file delete -force $scratch
+file mkdir $scratch
+
 proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance}
 }
@@ -51,7 +56,7 @@ proc break_runs {y11 y21 y22} {
 # Writes the three tables of a bench into a fresh folder; gains maps frequency to T, and
 # the forward side carries 0.1 mS, the return side 0.1 mS plus whatever T needs
 proc bench_folder {name frequencies gains {op {1.09 1.067 1.116 0.8455}} {final {1.09 1.067 1.116 0.8455}}} {
-    set folder [file join [tcltest::temporaryDirectory] $name]
+    set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
     set handle [open [file join $folder loopgain_ac.dat] w]
@@ -294,4 +299,5 @@ test script-far-ramp {a ramp that ends 40 mV from the op point reads 40 mV} -bod
     list $status [near [figure $output op_ramp_error_mv] 40.0 1e-6]
 } -result {0 1}
 
+file delete -force $scratch
 cleanupTests
