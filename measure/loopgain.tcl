@@ -1,25 +1,6 @@
-# Loop-gain figures of a bias loop broken at a 0 V source: phase margin, unity-gain
-# frequency and gain margin, and how far the op point lies from the end of a supply ramp.
+# Phase margin, unity-gain frequency and gain margin of a bias loop broken at a 0 V source,
+# and how far its op point lies from the end of a 100 ns supply ramp.
 # usage: tclsh measure/loopgain.tcl RUNDIR
-#
-# The bench writes three tables. loopgain_ac.dat holds, over frequency, the forward side
-# (fwd) and the return side (ret) of the break with 1 V in the 0 V source, and the current
-# through the source from the return side to the forward side (iloop) with 1 A injected into
-# the forward side. loopgain_op.dat holds op_NAME for each node at the op point of the .ac,
-# and loopgain_ramp.dat the same nodes over the end of a 100 ns supply ramp.
-#
-# The loop gain T is Tian's (Middlebrook's double injection), positive at low frequency in a
-# negative-feedback loop. The phase margin is 180 degrees less the magnitude of the phase,
-# unwrapped from the lowest frequency, where |T| crosses unity. The gain margin is taken where
-# the phase first passes -180 degrees above the last crossing, and is left out when it never does.
-#
-# The script exits non-zero, with the reason, where the Bode margins cannot judge the loop:
-# - T at the lowest frequency is below unity, or its phase is 90 degrees or more from 0
-# - T at the highest frequency is still at or above unity (no crossing in the sweep)
-# - the phase leads by more than 90 degrees below the last crossing (a right-half-plane pole)
-# - one crossing, with the phase passing -180 degrees more than once below it
-# - several crossings, with the phase passing -180 degrees below the last one
-# With several crossings and none of these, the least margin among them is given.
 source [file join [file dirname [file normalize [info script]]] wak.tcl]
 
 namespace eval loopgain {
@@ -55,7 +36,9 @@ proc loopgain::tian {fwd ret iloop} {
     wak::ratio $numerator $denominator
 }
 
-# Loop gain over frequency from the table of the .ac runs
+# Loop gain over frequency from loopgain_ac.dat: the forward side (fwd) and the return side
+# (ret) of the break with 1 V in the 0 V source, and the current through the source from the
+# return side to the forward side (iloop) with 1 A injected into the forward side
 proc loopgain::from_table {table} {
     set columns {}
     foreach name {fwd ret iloop} {
@@ -113,8 +96,19 @@ proc loopgain::between {values index fraction} {
     expr {$a + $fraction * ([lindex $values $index+1] - $a)}
 }
 
-# Margins of a loop gain: a dict of phase_margin_deg, unity_hz, crossings and, where the
-# phase reaches 180 degrees above the last crossing, gain_margin_db
+# Margins of a loop gain that is positive at low frequency in a negative-feedback loop: a
+# dict of phase_margin_deg, unity_hz, crossings and gain_margin_db. The phase margin is 180
+# degrees less the magnitude of the phase, unwrapped from the lowest frequency, where |T|
+# crosses unity. The gain margin is taken where the phase first passes -180 degrees above
+# the last crossing, and is left out when it never does.
+#
+# Where the Bode margins cannot judge the loop, an error says why:
+# - T at the lowest frequency is below unity, or its phase is 90 degrees or more from 0
+# - T at the highest frequency is still at or above unity (no crossing in the sweep)
+# - the phase leads by more than 90 degrees below the last crossing (right-half-plane poles)
+# - one crossing, with the phase passing -180 degrees more than once below it
+# - several crossings, with the phase passing -180 degrees below the last one
+# With several crossings and none of these, the least margin among them is given.
 proc loopgain::margins {frequencies gains} {
     if {[llength $frequencies] != [llength $gains] || [llength $frequencies] < 3} {
         error "loopgain: the sweep needs three or more frequencies, each with a gain"
@@ -146,7 +140,7 @@ proc loopgain::margins {frequencies gains} {
             break
         }
         if {$phase > 90.0} {
-            error [format "loopgain: the phase leads by %.1f degrees at %g Hz, below the unity crossing at %g Hz, so the loop gain has a right-half-plane pole (a loop that the break does not cut) and no phase margin judges it" $phase $frequency $last]
+            error [format "loopgain: the phase leads by %.1f degrees at %g Hz, below the unity crossing at %g Hz, so the loop gain has right-half-plane poles, as from a loop that the break does not cut, and no phase margin judges it" $phase $frequency $last]
         }
     }
     set lags {}
@@ -184,7 +178,8 @@ proc loopgain::margins {frequencies gains} {
 
 # OP POINT AGAINST THE RAMP
 
-# Largest distance in volts of the op point from the end of the ramp over the nodes
+# Largest distance in volts over x, vbg, c and VMIR of the op point (op_NAME in
+# loopgain_op.dat) from the last sample of the ramp (loopgain_ramp.dat)
 proc loopgain::ramp_error {op ramp} {
     variable nodes
     set distances {}
