@@ -70,8 +70,38 @@ Bias
 * With only gate capacitance on X the core loop had 15 to 21 degrees of phase margin (crossing
   at 110 MHz against a VBG pole near 40 MHz). The 3.5 pF Miller capacitor CC gives 73 to 77
   degrees. The helper loop had 3 to 14 degrees with a 40 kohm RQ, and has 55 to 67 with 20 kohm
-  and the 20 pF Miller capacitor CM. Both come from loop-gain runs in scratch decks with
-  self-heating off, at the nine corners, and no such deck is committed yet.
+  and the 20 pF Miller capacitor CM. These figures came from scratch decks with self-heating
+  off, at the nine corners. The committed benches follow.
+* The benches ``loopgain_core`` and ``loopgain_helper`` break each loop at its 0 V source inside
+  the whole-circuit deck with its nodeset, with the kit's models as they are (self-heating on),
+  and take the loop gain by Tian's method from two .ac runs at the live op point: 1 V in the
+  0 V source, then 1 A into the forward side of the break. ngspice sets the inner source's AC
+  magnitude through ``alter @v.xdut.xbias.vloop_core[acmag]``, and a bench current source on
+  the node name ``xdut.xbias.x`` joins the inner node, so the IP carries no source but the two
+  0 V breaks. Injecting the current on the other side of the break gave the same loop gain to
+  the printed digits (tt). Each bench then ramps the supply from 0 V in 100 ns, and x, vbg, c
+  and VMIR at the op point lie within 0.0002 mV of the end of the ramp at every corner.
+* The core loop has 75.3 to 78.7 degrees of phase margin, crossing unity at 5.3 to 8.0 MHz, and
+  15.3 to 17.3 dB of gain margin (``loopgain_core`` at the five corners, commit 084f4f2). With CC
+  a decimal place too small (35 fF) the margin falls to 21.1 to 29.2 degrees, which the planted
+  fault ``bias_no_cc`` uses. Deleting CC outright makes no usable fault, because
+  ``benches/nodeset.inc`` holds the node inside CC and ngspice stops on its nodeset.
+* The helper loop cannot be judged at VLOOP_HELPER. MPS and MPO together are non-inverting from
+  c to VMIR, so CM closes a loop of positive feedback through them that the break between c and
+  cq does not cut, and with the main loop nulled its gain is above unity. The loop gain seen at
+  the break therefore has right-half-plane poles. Its phase leads from 0 to about +270 degrees
+  while the gain falls, passes +180 degrees where the gain is still 12 to 37 dB, and crosses unity
+  at 82 to 154 MHz. The Nyquist plot circles -1 twice counter-clockwise at every corner, and the
+  ramp settles on the op point, so the closed loop is stable with two such poles, but no Bode
+  margin applies, and ``measure/loopgain.tcl`` refuses it at every corner.
+* In a copy with VLOOP_HELPER moved between MPO's drain and VMIR, where both the main loop and the
+  CM loop pass, the helper's loop gain is an ordinary one. It has 57.4 to 68.4 degrees of phase
+  margin, crossing unity at 11.6 to 29.8 MHz, and 10.2 to 12.9 dB of gain margin (the same
+  bench at the five corners, on commit 084f4f2 with only the break moved and the bench's probe
+  nodes changed). Moving CM across one inverting stage instead (c to q) or to VSS made the helper
+  unstable, with -100.7 and -5.8 degrees at tt, and the ramp then ended 674 and 35 mV away from
+  the op point. The break is to move to MPO's drain, and until then the helper's rows stand in
+  ``signoff/pending``.
 * A start-up leg that pulled X down and was released by an NMOS on VBG let go below the core's
   turn-on at ss_cold and then oscillated between 0.5 and 1.3 V. Releasing on a copy of M3
   latched at x_rc_hi with VMIR collapsed. The leg is now released on Q2's current (MS3).
