@@ -20,7 +20,9 @@ alterparam supply_start = 0
 reset
 
 * 100 NS RAMP
-tran 100p 2.11u 0 1n
-wrdata powerup_fast.dat i(vcc) v(ip) v(in) v(qp) v(qn) v(xdut.vmir)
+* The run goes on 3 us past the ramp, so that the ripple window after settling holds
+* a dozen periods of the core loop's 8 MHz crossing.
+tran 100p 3.11u 0 1n
+wrdata powerup_fast.dat i(vcc) v(ip) v(in) v(qp) v(qn) v(xdut.vmir) v(xdut.vb_pair)
 .endc
 .end

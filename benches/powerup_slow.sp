@@ -4,9 +4,6 @@ Wakquad power-up bench with a 1 ms supply ramp, which no capacitor can kick into
 .param vdd=1.8
 * The op point is taken with supply_start at vdd, a steady supply. The ramps then start from 0 V.
 .param supply_start={vdd} ramp=1m
-* The helper loop turns on in a step near 1.4 V, where gear integration stalls at
-* every step size tried (10 and 20 ns). Trapezoidal integration passes it.
-.options method=trap
 Vcc vcc 0 dc {vdd} pwl(0 {supply_start} 10n {supply_start} {10n + ramp} {vdd})
 Rlo lop lon 100
 .save i(vcc) v(xdut.vmir)
@@ -21,7 +18,9 @@ wrdata powerup_op.dat idd vmir
 alterparam supply_start = 0
 reset
 
-tran 1u 1.01m 1.005m 10n
+* Every accepted step is written, at most 10 ns apart, so that a narrow peak on the
+* way up is not lost between output points.
+tran 1u 1.01m 0 10n
 wrdata powerup_slow.dat i(vcc) v(xdut.vmir)
 .endc
 .end

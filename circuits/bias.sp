@@ -42,15 +42,31 @@ XMS3 s d2 VCC VCC sg13_hv_pmos w=40u l=0.5u ng=4 ; 1/5 copy of Q2's current
 * QC holds QR at VB_PAIR - Vbe, the pair sinks' own Vce, because self-heating gives
 * the sinks about 10 %/V of output conductance. MPS, RQ and MPO then supply the base
 * current of 48 units, which a diode alone would take from the reference.
-XMR c x VCC VCC sg13_hv_pmos w=1000u l=0.5u ng=100 ; 5 x M3
+XMR c xslow VCC VCC sg13_hv_pmos w=1000u l=0.5u ng=100 ; 5 x M3
 XQC cq VB_PAIR cr VSS npn13G2 Nx=1
 XQR cr VMIR VSS VSS npn13G2 Nx=1 ; reference for the unit sink
 XMPS q c VCC VCC sg13_hv_pmos w=100u l=0.5u ng=10 ; wide, so c sits high enough for QC
 XRQ q VSS VSS rppd w=0.5u l=38.6u b=0 ; 20 kohm, keeps the pole at q near 80 MHz
-XMPO VMIR q VCC VCC sg13_hv_pmos w=10u l=0.5u ng=1
+XMPO VMIR q gated VCC sg13_hv_pmos w=10u l=0.5u ng=1
 XRPD VMIR VSS VSS rppd w=0.5u l=50u b=0 ; 26 kohm bleed keeps MPO on
 XCM c VMIR cap_cmim w=115u l=115u ; 20 pF Miller, helper loop crosses near 25 MHz
 XCV VMIR VSS cap_cmim w=81.6u l=81.6u ; 10 pF decoupling of the base line
+
+* HELPER START-UP
+* MPO draws through MPL, a copy of M3, so it has no current before the core runs. MPE
+* then keeps it off until the supply clears the helper's own headroom (the drop across
+* RVB, QC's Vbe and QR's Vce, near 1.5 V at ss_cold), below which QC starves, c sits at
+* the rail and MPO would hold VMIR up open loop.
+XMPL limited x VCC VCC sg13_hv_pmos w=400u l=0.5u ng=40 ; 2 x M3, MPO needs 51 to 110 uA
+XMPE gated lowsupply limited VCC sg13_hv_pmos w=40u l=0.5u ng=4 ; after MPL, so its drop costs no current
+XMDET lowsupply x VCC VCC sg13_hv_pmos w=20u l=0.5u ng=2 ; M3 / 10
+XQDET lowsupply sense VSS VSS npn13G2 Nx=1
+XQSENSE sense sense VSS VSS npn13G2 Nx=1
+XRDET VCC sense VSS rppd w=0.5u l=137.5u b=0 ; 71.5 kohm, 6.56 R_L: MPE turns on near Vbe + 0.7 V
+
+* MR sees the core through 25 kohm and its own gate capacitance, so that the core's
+* overshoot at turn-on does not reach the sinks
+XRXS x xslow VSS rppd w=0.5u l=48.1u b=0
 
 * VB_PAIR
 XRVB VCC VB_PAIR VSS rppd w=8u l=21u b=0 ; 691 ohm x 0.5 mA, VCC - 0.35 V

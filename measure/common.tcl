@@ -28,3 +28,37 @@ proc live_error {op table} {
     set error [wak::most [list [expr {abs($idd - $live_idd) / abs($live_idd)}] [expr {abs($vmir - $live_vmir) / abs($live_vmir)}]]]
     list [expr {100.0 * $error}] $idd $live_idd
 }
+
+# How far the largest value of a run lies above its last value
+proc peak_over_final {values} {
+    if {![llength $values]} {
+        error "peak_over_final: no values"
+    }
+    expr {[wak::most $values] - [lindex $values end]}
+}
+
+# Largest peak-to-peak at or after t0 over the named columns, with the column it came from
+proc largest_ripple {table names t0} {
+    if {![llength $names]} {
+        error "largest_ripple: no columns named"
+    }
+    set times [wak::column $table time]
+    set worst -1.0
+    foreach name $names {
+        set ripple [wak::pp $times [wak::column $table $name] $t0]
+        if {$ripple > $worst} {
+            set worst $ripple
+            set where $name
+        }
+    }
+    list $worst $where
+}
+
+# Supply current of a run, positive into the circuit
+proc supply_current {table} {
+    set current {}
+    foreach value [wak::column $table i(vcc)] {
+        lappend current [expr {-$value}]
+    }
+    return $current
+}

@@ -1,5 +1,5 @@
-# Power-up figures: settling after a 100 ns ramp, idle ripple, and whether the ramp ends
-# in the live state that the op point finds.
+# Power-up figures: settling after a 100 ns ramp, idle ripple, the peaks on the way up,
+# and whether the ramp ends in the live state that the op point finds.
 # usage: tclsh measure/powerup.tcl RUNDIR
 set here [file dirname [file normalize [info script]]]
 source [file join $here wak.tcl]
@@ -13,14 +13,18 @@ set op [wak::read_table [file join $folder powerup_op.dat]]
 
 set fast [wak::read_table [file join $folder powerup_fast.dat]]
 set times [wak::column $fast time]
-set supply {}
-foreach value [wak::column $fast i(vcc)] {
-    lappend supply [expr {-$value}]
-}
+set supply [supply_current $fast]
 wak::report settle_ns [expr {1e9 * [wak::settle $times $supply $ramp_end 0.01]}]
-set i [differential $fast ip in]
-set q [differential $fast qp qn]
-wak::report idle_ripple_mv [expr {1000.0 * [wak::most [list [wak::pp $times $i $ripple_from] [wak::pp $times $q $ripple_from]]]}]
+
+# A bias-loop oscillation is common to both sides and cancels in the differential
+# outputs, so the ripple is read on each single-ended output and on the bias lines.
+lassign [largest_ripple $fast {ip in qp qn xdut.vmir xdut.vb_pair} $ripple_from] ripple
+wak::report idle_ripple_mv [expr {1000.0 * $ripple}]
+
+set vmir [wak::column $fast v(xdut.vmir)]
+wak::report idd_peak_pct [expr {100.0 * [peak_over_final $supply] / [lindex $supply end]}]
+wak::report vmir_peak_mv [expr {1000.0 * [peak_over_final $vmir]}]
+
 lassign [live_error $op $fast] error idd live_idd
 wak::report live_error_pct $error
 wak::report idd_final_ma [expr {1000.0 * $idd}]
