@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 TCLSH ?= tclsh
 BENCHES := sparam quadrature drive p1db powerup
 
-.PHONY: all generated check-generated test unit tt blocks review supply-sweep crossings clean
+.PHONY: all generated check-generated test unit tt blocks review supply-sweep forced-states crossings clean
 
 all: generated
 
@@ -42,6 +42,7 @@ tt: check-generated
 
 # BLOCK BENCHES AND REVIEW RUNS, OUTSIDE CI
 BLOCKRUN := $(TCLSH) tools/blockrun.tcl
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 review:
 	$(BLOCKRUN) benches/blocks/buffer_compression.sp tt build/blocks/review
@@ -50,9 +51,27 @@ review:
 	$(BLOCKRUN) benches/blocks/buffer_pair_ac.sp ff_hot build/blocks/review
 	$(BLOCKRUN) benches/blocks/ppf_ac.sp tt build/blocks/review
 
+# The whole circuit, 0 to 1.95 V and back at each corner: every snap of the supply
+# current must lie below 1.71 V, and both ways must agree over the supply range
 supply-sweep:
 	$(BLOCKRUN) benches/blocks/bias_supply_sweep.sp ss_cold build/blocks/sweep
 	$(BLOCKRUN) benches/blocks/bias_supply_sweep.sp ff_cold build/blocks/sweep
+	@status=0; for corner in $(CORNERS); do \
+	    $(BLOCKRUN) benches/blocks/bias_sweep_updown.sp $$corner build/blocks/sweep/$$corner \
+	        > build/blocks/sweep/$$corner.log 2>&1 || { echo "$$corner: the sweep failed"; status=1; continue; }; \
+	    $(TCLSH) measure/sweep.tcl build/blocks/sweep/$$corner/sweep.dat $$corner || status=1; \
+	done; exit $$status
+
+# Starts from a dead base line and from the helper held off, at 1.71 and 1.89 V at each
+# corner: each must end within 5 % of the live op point
+forced-states:
+	@mkdir -p build/blocks/forced
+	@status=0; for corner in $(CORNERS); do for state in mirror helper; do \
+	    $(BLOCKRUN) benches/blocks/bias_forced_$$state.sp $$corner build/blocks/forced/$$corner \
+	        > build/blocks/forced/$$corner.$$state.log 2>&1 || { echo "$$corner $$state: the run failed"; status=1; }; \
+	    grep '^forced' build/blocks/forced/$$corner.$$state.log | sed "s/^/$$corner /"; \
+	    [ "$$(grep -c 'within 5 % = 1,' build/blocks/forced/$$corner.$$state.log)" = 2 ] || status=1; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
