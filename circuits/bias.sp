@@ -58,9 +58,11 @@ XCV VMIR VSS cap_cmim w=81.6u l=81.6u ; 10 pF decoupling of the base line
 * RVB, QC's Vbe and QR's Vce, near 1.5 V at ss_cold), below which QC starves, c sits at
 * the rail and MPO would hold VMIR up open loop.
 XMPL limited x VCC VCC sg13_hv_pmos w=400u l=0.5u ng=40 ; 2 x M3, MPO needs 51 to 110 uA
-XMPE gated lowsupply limited VCC sg13_hv_pmos w=40u l=0.5u ng=4 ; after MPL, so its drop costs no current
-XMDET lowsupply x VCC VCC sg13_hv_pmos w=20u l=0.5u ng=2 ; M3 / 10
-XQDET lowsupply sense VSS VSS npn13G2 Nx=1
+XMPE gated lowsupply limited VCC sg13_hv_pmos w=80u l=0.5u ng=8 ; after MPL, so its drop costs no current
+XMDET lowsupply x VCC VCC sg13_hv_pmos w=10u l=0.5u ng=1 ; M3 / 20
+XMCAS lowsupply VCC cdet VSS sg13_hv_nmos w=1u l=1u ng=1 ; takes half of QDET's current
+XMCLAMP VCC VCC cdet VSS sg13_hv_nmos w=1u l=1u ng=1 ; the other half, and keeps QDET out of saturation
+XQDET cdet sense VSS VSS npn13G2 Nx=1
 XQSENSE sense sense VSS VSS npn13G2 Nx=1
 XRDET VCC sense VSS rppd w=0.5u l=137.5u b=0 ; 71.5 kohm, 6.56 R_L: MPE turns on near Vbe + 0.7 V
 
