@@ -34,7 +34,8 @@ XRL6 rl5 VSS VSS rppd w=1u l=3.58u b=0 ; trims the unit sink to 0.5 mA at tt
 * START-UP
 * With the core off, d2 sits at VCC, MS3 is off, MS2 holds s low and MS1 feeds VBG.
 * Once Q2 conducts, MS3 pulls s to VCC and MS1 turns off.
-XMS1 vbg s VCC VCC sg13_hv_pmos w=20u l=1u ng=2 ; lifts VBG past 0.8 V by 1.2 V of supply at ss_cold
+XMS1 kick s VCC VCC sg13_hv_pmos w=20u l=1u ng=2 ; lifts VBG past 0.8 V by 1.2 V of supply at ss_cold
+XRS kick vbg VSS rppd w=0.5u l=9.5u b=0 ; 5 kohm caps the kick, so that VBG does not overshoot and bounce
 XMS2 s VCC VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 ; weak pull-down, 1 to 2.5 uA
 XMS3 s d2 VCC VCC sg13_hv_pmos w=40u l=0.5u ng=4 ; 1/5 copy of Q2's current
 

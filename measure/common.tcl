@@ -63,31 +63,32 @@ proc supply_current {table} {
     return $current
 }
 
-# Snaps of the supply current on a slow supply sweep: wherever the current moves by
-# more than step within window of supply. Returns {supply change} pairs, one a snap,
-# each at the middle of its window.
+# Snaps of the supply current on a slow supply sweep: runs of samples where the current
+# moves by more than step within window of supply. Returns one {supply change} pair a
+# snap, with the supply where the run began and the change of current across it.
 proc supply_snaps {supply current window step} {
     if {[llength $supply] != [llength $current] || [llength $supply] < 2} {
         error "supply_snaps: [llength $supply] supplies against [llength $current] currents"
     }
     set found {}
     set first 0
+    set inside 0
     set count [llength $supply]
     for {set index 1} {$index < $count} {incr index} {
         while {abs([lindex $supply $index] - [lindex $supply $first]) > $window} {
             incr first
         }
-        set change [expr {[lindex $current $index] - [lindex $current $first]}]
-        if {abs($change) > $step} {
-            set middle [expr {0.5 * ([lindex $supply $index] + [lindex $supply $first])}]
-            if {[llength $found] && abs($middle - [lindex $found end 0]) <= $window} {
-                if {abs($change) > abs([lindex $found end 1])} {
-                    lset found end [list $middle $change]
-                }
-            } else {
-                lappend found [list $middle $change]
-            }
+        set moving [expr {abs([lindex $current $index] - [lindex $current $first]) > $step}]
+        if {$moving && !$inside} {
+            set begin $first
         }
+        if {!$moving && $inside} {
+            lappend found [list [lindex $supply $begin] [expr {[lindex $current $index] - [lindex $current $begin]}]]
+        }
+        set inside $moving
+    }
+    if {$inside} {
+        lappend found [list [lindex $supply $begin] [expr {[lindex $current end] - [lindex $current $begin]}]]
     }
     return $found
 }
