@@ -75,7 +75,7 @@ proc supply_snaps {supply current window step} {
     set inside 0
     set count [llength $supply]
     for {set index 1} {$index < $count} {incr index} {
-        while {abs([lindex $supply $index] - [lindex $supply $first]) > $window} {
+        while {$first < $index - 1 && abs([lindex $supply $index] - [lindex $supply $first]) > $window} {
             incr first
         }
         set moving [expr {abs([lindex $current $index] - [lindex $current $first]) > $step}]

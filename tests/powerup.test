@@ -83,4 +83,45 @@ test powerup-slow-missing {a run without its table stops the script} -body {
     figures powerup_slow.tcl [file join $cases powerup_known]
 } -returnCodes error -match glob -result {*no table*}
 
+# SNAPS
+
+test snaps-known {a 20 mA step at 1.5 V on the way up is one snap of +20 mA, and a smooth slope none} -body {
+    set supply {1.40 1.45 1.49 1.495 1.50 1.505 1.51 1.55 1.60}
+    set current {0.0010 0.0011 0.0012 0.0012 0.0212 0.0213 0.0213 0.0215 0.0220}
+    set snaps [supply_snaps $supply $current 0.01 0.002]
+    lassign [lindex $snaps 0] level change
+    list [llength $snaps] [near $level 1.495 1e-9] [near $change 0.0201 1e-9]
+} -result {1 1 1}
+
+test snaps-down {a drop on the way down has a negative change, taken at the higher supply} -body {
+    set supply {1.60 1.55 1.50 1.49 1.48 1.40}
+    set current {0.022 0.0215 0.021 0.001 0.001 0.0009}
+    lassign [lindex [supply_snaps $supply $current 0.01 0.002] 0] level change
+    list [near $level 1.50 1e-9] [near $change -0.020 1e-9]
+} -result {1 1}
+
+test snaps-smooth {a slope under the step gives no snap} -body {
+    supply_snaps {1.0 1.1 1.2 1.3} {0.001 0.002 0.003 0.004} 0.01 0.002
+} -result {}
+
+test snaps-unpaired {supplies and currents of unequal length are refused} -body {
+    supply_snaps {1.0 1.1} {0.001} 0.01 0.002
+} -returnCodes error -match glob -result {*supplies against*}
+
+test sweep-known {snaps at 1.49 V up and 1.45 V down pass, and both ways agree above 1.71 V} -body {
+    exec [info nameofexecutable] [file join $root measure sweep.tcl] [file join $cases sweep_known.dat] known
+} -match glob -result {known up: snap of +21.36 mA at 1.490 V, below 1.71 V*known down: snap of -21.31 mA at 1.450 V*differ by at most 0.00 %*}
+
+test sweep-late {a snap at 1.79 V on the way up fails the sweep} -body {
+    exec [info nameofexecutable] [file join $root measure sweep.tcl] [file join $cases sweep_late.dat] late
+} -returnCodes error -match glob -result {*snap of +21.63 mA at 1.790 V, IN THE SUPPLY RANGE*late: FAILED*}
+
+test sweep-one-way {a sweep that never comes back down is refused} -body {
+    exec [info nameofexecutable] [file join $root measure sweep.tcl] [file join $cases sweep_up_only.dat] short
+} -returnCodes error -match glob -result {*does not run from 0 to 1.9 V and back*}
+
+test sweep-no-supply {a table without the supply is refused} -body {
+    exec [info nameofexecutable] [file join $root measure sweep.tcl] [file join $cases powerup_slow_known powerup_slow.dat] short
+} -returnCodes error -match glob -result {*no column*}
+
 cleanupTests
