@@ -47,11 +47,75 @@ Power-up bench
   0 V and returned a dead state of -7 nA at ss_cold, so the live-state row failed on a correct
   circuit. The op point is now taken with the ramp's start parameter at vdd, and the ramp
   then starts from 0 V after ``alterparam`` and ``reset``.
-* On a 1 ms ramp the base-line helper turns on in a step near 1.4 V, and ngspice stalls there
+* On a 1 ms ramp the base-line helper turned on in a step near 1.4 V, and ngspice stalled there
   (timestep too small) with gear integration at every step size tried (10, 20 and 100 ns) and
-  with trapezoidal integration at three of five corners. The 1 ms ramp is its own bench,
-  ``powerup_slow``, so that the 100 ns rows do not depend on it, and its row stands in
-  ``signoff/pending``.
+  with trapezoidal integration at three of five corners. The stall was the circuit's, not the
+  solver's: the helper drove VMIR up before the reference ran and saturated the sinks (see
+  Bias). Since the helper fix the 1 ms ramp runs with the project's gear integration at every
+  corner, the deck's trapezoidal override is gone, and ``powerup_live_slow`` holds at every
+  corner (0.0014 % at worst, ff_cold, ``powerup_slow`` at commit 8290c36).
+* The 1 ms ramp is its own bench, ``powerup_slow``, so that the 100 ns rows do not depend on
+  it. It now writes every accepted step (at most 10 ns apart), so that a narrow peak on the
+  way up is seen.
+* The idle ripple was taken on the differential outputs over 0.5 us, where an oscillation of a
+  bias loop is common mode and cancels, and which held only four periods of the core loop's
+  8 MHz crossing. It is now the largest peak-to-peak of IP, IN, QP, QN, VMIR and VB_PAIR from
+  1.6 to 3.11 us (a dozen periods). The worst is 1e-7 mV (ff_hot) at commit 8290c36.
+* The largest supply current and VMIR on the way up are held against their values at the end
+  of the run, on both ramps (rows ``powerup_idd_peak``, ``powerup_vmir_peak`` and their
+  ``_slow`` twins). A supply sized for the final current with the usual 10 % margin must not
+  current-limit at power-up, so the current may rise 10 % above its final value. The sinks
+  have no degeneration, so 10 mV on VMIR is 47 % more current in a sink that is not saturated
+  (64 % at -40 C), which keeps each below 1 mA per emitter, a third of the card's range.
+
+.. list-table:: Power-up figures at commit 8290c36 (``powerup`` and ``powerup_slow``)
+   :header-rows: 1
+
+   * - corner
+     - settling (ns)
+     - peak current, 100 ns ramp
+     - peak VMIR, 100 ns ramp
+     - peak current, 1 ms ramp
+     - peak VMIR, 1 ms ramp
+   * - tt
+     - 197
+     - 0 %
+     - 0 mV
+     - 2.0 %
+     - 2.6 mV
+   * - ss_cold
+     - 418
+     - 15.2 %
+     - 6.1 mV
+     - 1.7 %
+     - 1.1 mV
+   * - ss_hot
+     - 218
+     - 0 %
+     - 0 mV
+     - 0.2 %
+     - 0.8 mV
+   * - ff_cold
+     - 194
+     - 0 %
+     - 0 mV
+     - 2.9 %
+     - 3.2 mV
+   * - ff_hot
+     - 183
+     - 0 %
+     - 0 mV
+     - 2.5 %
+     - 4.4 mV
+
+* The 15.2 % at ss_cold misses the 10 % row and stands in ``signoff/pending``. On the 100 ns
+  ramp the core starts only after the ramp and then crawls from 0.9 V of VBG to its final
+  1.07 V over about 150 ns. MR follows it up, the helper's c sits at its upper rail while VMIR
+  catches up, and CM must then be discharged by QR running above MR, which takes VMIR 6 mV
+  over its final value for about 100 ns. Limiting MPO to a copy of the filtered MR current, a
+  smaller MPL and a later release of MS1 each made it worse (16 to 27 %, working copies).
+* Settling at ss_cold rose from 200 to 418 ns, within the specification's 1000 ns, because
+  the sinks now wait for the reference instead of running ahead of it.
 
 Bias
 ----
@@ -106,10 +170,49 @@ Bias
   turn-on at ss_cold and then oscillated between 0.5 and 1.3 V. Releasing on a copy of M3
   latched at x_rc_hi with VMIR collapsed. The leg is now released on Q2's current (MS3).
 * A 5 um injector did not start the core until 1.54 V of supply at ss_cold, so MS1 is 20 um.
-  That one bounces once by about 280 mV at ss_cold and x_rc_lo on the block bench. A 5 kohm
-  resistor in series with the injector removed the bounce there, but in the whole circuit it
-  shifted the mismatch draws and sample 24 at ss_hot lost its op point (``signoff run`` of
-  ``make test`` in a fresh clone at commit 1ff8990), so it was reverted and the bounce stays.
+  That one bounced once on the 100 ns ramp of the block bench (``bias_startup.sp``): VBG
+  overshot by 142 mV and then fell 329 mV below its final value at ss_cold (82 and 351 mV at
+  x_rc_lo), because MS1 was still injecting when the core took over and the core has no gain
+  once VBG drops below Q1 and Q2's turn-on. A 5 kohm resistor in series with the injector
+  (RS) caps the kick and removes the bounce (under 1 mV both ways at both corners, same bench
+  at commit 8290c36). It was reverted once because in the whole circuit it shifted the
+  mismatch draws and sample 24 at ss_hot lost its op point (commit 1ff8990). The helper fix
+  below adds devices of its own and shifts the draws anyway, so the resistor is back, and the
+  mismatch run was repeated (see below).
+* Before the reference ran, c sat at VCC, so MPS was off, RQ held q at ground and MPO was fully
+  on. On the first cut's 1 ms ramp at tt VMIR reached 0.59 V at 0.88 V of supply with VBG at
+  0.22 V, and ngspice stopped near 1.0 V on a saturated driver sink. On the 100 ns ramp the
+  supply current overshot to 40.6 mA against 26.1 mA at tt (``powerup`` at commit b62cecd).
+* MPO now draws through MPL, a PMOS with the gate of M3 and twice its width, so that it has no
+  current before the core runs and at most twice the reference current after. MPO needs 51 to
+  110 uA over the corners (ff_cold to ss_hot). On its own this was not enough. From the core's
+  turn-on (1.2 V at ss_cold) up to about 1.5 V, VB_PAIR is too low for QC to carry QR's
+  current, c sits at its rail and MPO holds VMIR up open loop, limited only by MPL. The 1 ms
+  ramp then peaked at 41.8 mA at ss_cold and 48.0 mA at ff_hot against 24.1 and 28.4 mA
+  (working copy with MPL alone).
+* MPE therefore keeps MPO off until the supply clears the helper's headroom. QSENSE and RDET
+  make a current of (VCC - Vbe) / RDET, which QDET compares with a twentieth of the reference
+  current from MDET. RDET is 6.56 R_L, so the threshold is Vbe plus a multiple of VBG, with no
+  sheet dependence, and it follows QC's Vbe in temperature. The release lies at 1.39 V (ff_hot)
+  to 1.59 V (ss_cold) on the supply sweep. MCAS and MCLAMP split QDET's current and hold its
+  collector 1.1 to 1.2 V below VCC, because a plain collector on the comparison node saturated QDET
+  (Vce of 0.03 to 0.05 V). MPE sits after MPL, because its drop in front of MPL cut MPL's
+  current by half at ss_hot, where M3 runs in moderate inversion, and the helper could not
+  reach its 110 uA.
+* MR's gate sees the core through 25 kohm (RXS). At the core's turn-on x swings past its final
+  value, and MR copied that overshoot into the sinks: with MPL and MPE alone the 100 ns ramp
+  still peaked 13 % (tt) and 36 % (ff_hot) over the final current. With RXS both read 0 %. A
+  capacitor on the filtered node made settling slow (1241 ns at ss_cold with 5 pF), because
+  the core's x then carries it during start-up.
+* I_q R_C and I_q R_deg do not move: ``bias_corners.sp`` gives I_q R_C of 0.3720 to 0.3810 V
+  and I_q R_deg of 0.1501 to 0.1539 V over the five corners, within 0.2 % of the first cut's
+  figures at each corner (commits 8290c36 and b62cecd). The bias block draws 19 to 35 uA more
+  (detector and the second branch of the reference copy).
+* Every HBT keeps 0.44 V or more of DC Vce at the five corners (QR at ss_cold; QDET 0.53 V at
+  ss_hot), from a DC op of the whole circuit at commit ae66c55.
+* The loops were not re-measured here. MR's gate capacitance now hangs on x through 25 kohm,
+  MPL (400 um) and MDET (10 um) load x directly, and MPE and MPL add source
+  drop to MPO (47 mV at tt, 110 mV at ss_hot). The idle ripple of the bias lines is 1e-7 mV or less at every corner.
 
 Gain margin
 -----------

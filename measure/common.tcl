@@ -28,3 +28,67 @@ proc live_error {op table} {
     set error [wak::most [list [expr {abs($idd - $live_idd) / abs($live_idd)}] [expr {abs($vmir - $live_vmir) / abs($live_vmir)}]]]
     list [expr {100.0 * $error}] $idd $live_idd
 }
+
+# How far the largest value of a run lies above its last value
+proc peak_over_final {values} {
+    if {![llength $values]} {
+        error "peak_over_final: no values"
+    }
+    expr {[wak::most $values] - [lindex $values end]}
+}
+
+# Largest peak-to-peak at or after t0 over the named columns, with the column it came from
+proc largest_ripple {table names t0} {
+    if {![llength $names]} {
+        error "largest_ripple: no columns named"
+    }
+    set times [wak::column $table time]
+    set worst -1.0
+    foreach name $names {
+        set ripple [wak::pp $times [wak::column $table $name] $t0]
+        if {$ripple > $worst} {
+            set worst $ripple
+            set where $name
+        }
+    }
+    list $worst $where
+}
+
+# Supply current of a run, positive into the circuit
+proc supply_current {table} {
+    set current {}
+    foreach value [wak::column $table i(vcc)] {
+        lappend current [expr {-$value}]
+    }
+    return $current
+}
+
+# Snaps of the supply current on a slow supply sweep: runs of samples where the current
+# moves by more than step within window of supply. Returns one {supply change} pair a
+# snap, with the supply where the run began and the change of current across it.
+proc supply_snaps {supply current window step} {
+    if {[llength $supply] != [llength $current] || [llength $supply] < 2} {
+        error "supply_snaps: [llength $supply] supplies against [llength $current] currents"
+    }
+    set found {}
+    set first 0
+    set inside 0
+    set count [llength $supply]
+    for {set index 1} {$index < $count} {incr index} {
+        while {$first < $index - 1 && abs([lindex $supply $index] - [lindex $supply $first]) > $window} {
+            incr first
+        }
+        set moving [expr {abs([lindex $current $index] - [lindex $current $first]) > $step}]
+        if {$moving && !$inside} {
+            set begin $first
+        }
+        if {!$moving && $inside} {
+            lappend found [list [lindex $supply $begin] [expr {[lindex $current $index] - [lindex $current $begin]}]]
+        }
+        set inside $moving
+    }
+    if {$inside} {
+        lappend found [list [lindex $supply $begin] [expr {[lindex $current end] - [lindex $current $begin]}]]
+    }
+    return $found
+}
