@@ -8,11 +8,12 @@ Vcc vcc 0 dc {vdd} pwl(0 {supply_start} 10n {supply_start} {10n + ramp} {vdd})
 Rlo lop lon 100
 
 * CURRENT PROBE
-* Injects into c, the forward side of the break (MR, MPS and CM). VLOOP_HELPER runs from c
-* to cq, the return side, so its current is negated to flow from the return side to the forward side.
-Iprobe 0 xdut.xbias.c dc 0 ac 0
+* Injects into VMIR, the forward side of the break (QR, the sinks, CM and CV). VLOOP_HELPER
+* runs from mpo, MPO's drain and the return side, to VMIR, so its current flows from the
+* return side to the forward side.
+Iprobe 0 xdut.vmir dc 0 ac 0
 
-.save v(xdut.xbias.x) v(xdut.xbias.vbg) v(xdut.xbias.c) v(xdut.xbias.cq) v(xdut.vmir) i(v.xdut.xbias.vloop_helper)
+.save v(xdut.xbias.x) v(xdut.xbias.vbg) v(xdut.xbias.c) v(xdut.xbias.mpo) v(xdut.vmir) i(v.xdut.xbias.vloop_helper)
 
 .control
 * nodeset at the corner's temperature
@@ -30,14 +31,14 @@ wrdata loopgain_op.dat op_x op_vbg op_c op_vmir
 * VOLTAGE INJECTION, THEN CURRENT INJECTION
 alter @v.xdut.xbias.vloop_helper[acmag] = 1
 ac dec 40 100 20g
-let fwd = v(xdut.xbias.c)
-let ret = v(xdut.xbias.cq)
+let fwd = v(xdut.vmir)
+let ret = v(xdut.xbias.mpo)
 alter @v.xdut.xbias.vloop_helper[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 40 100 20g
 let fwd = ac1.fwd
 let ret = ac1.ret
-let iloop = -i(v.xdut.xbias.vloop_helper)
+let iloop = i(v.xdut.xbias.vloop_helper)
 wrdata loopgain_ac.dat fwd ret iloop
 
 * 100 NS RAMP

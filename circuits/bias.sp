@@ -16,9 +16,10 @@ XCC vbg x cap_cmim w=48.3u l=48.3u ; 3.5 pF Miller, core loop crosses near 8 MHz
 
 * LOOP BREAKS
 * Each loop passes exactly one of these 0 V sources, where the loop-gain benches
-* inject. Every path of a loop must keep passing it.
+* inject. Every path round a loop passes it, except the local loop that a Miller
+* capacitor closes round its own stage (CC round M3 and R_L, CM round QR and QC).
 VLOOP_CORE xq x 0
-VLOOP_HELPER c cq 0
+VLOOP_HELPER mpo VMIR 0
 
 * REFERENCE CURRENT
 * Every rppd here has the 3.58 um length of R_C, so the contact heads are the same
@@ -44,13 +45,13 @@ XMS3 s d2 VCC VCC sg13_hv_pmos w=40u l=0.5u ng=4 ; 1/5 copy of Q2's current
 * the sinks about 10 %/V of output conductance. MPS, RQ and MPO then supply the base
 * current of 48 units, which a diode alone would take from the reference.
 XMR c xslow VCC VCC sg13_hv_pmos w=1000u l=0.5u ng=100 ; 5 x M3
-XQC cq VB_PAIR cr VSS npn13G2 Nx=1
+XQC c VB_PAIR cr VSS npn13G2 Nx=1
 XQR cr VMIR VSS VSS npn13G2 Nx=1 ; reference for the unit sink
 XMPS q c VCC VCC sg13_hv_pmos w=100u l=0.5u ng=10 ; wide, so c sits high enough for QC
 XRQ q VSS VSS rppd w=0.5u l=38.6u b=0 ; 20 kohm, keeps the pole at q near 80 MHz
-XMPO VMIR q gated VCC sg13_hv_pmos w=10u l=0.5u ng=1
+XMPO mpo q gated VCC sg13_hv_pmos w=10u l=0.5u ng=1
 XRPD VMIR VSS VSS rppd w=0.5u l=50u b=0 ; 26 kohm bleed keeps MPO on
-XCM c VMIR cap_cmim w=115u l=115u ; 20 pF Miller, helper loop crosses near 25 MHz
+XCM c VMIR cap_cmim w=115u l=115u ; 20 pF Miller round QR and QC, helper loop crosses near 25 MHz
 XCV VMIR VSS cap_cmim w=81.6u l=81.6u ; 10 pF decoupling of the base line
 
 * HELPER START-UP
