@@ -30,7 +30,7 @@ alter rattach_p = 1m
 alter rattach_n = 1m
 
 ac lin 46 1.5g 6g
-wrdata sparam_ac.dat v(ip) v(in) v(qp) v(qn) v(xdut.ppf_ip) v(xdut.ppf_in) v(xdut.ppf_qp) v(xdut.ppf_qn) v(xdut.ppf_inp) v(xdut.ppf_inn) v(xdut.xbuffer.efp) v(xdut.xbuffer.efn) v(xdut.xbuffer.colp) v(xdut.xbuffer.coln) v(lop) v(lon)
+wrdata sparam_ac.dat v(ip) v(in) v(qp) v(qn) v(xdut.xcore.ppf_ip) v(xdut.xcore.ppf_in) v(xdut.xcore.ppf_qp) v(xdut.xcore.ppf_qn) v(xdut.ppf_inp) v(xdut.ppf_inn) v(xdut.xbuffer.efp) v(xdut.xbuffer.efn) v(xdut.xbuffer.colp) v(xdut.xbuffer.coln) v(lop) v(lon)
 
 sp lin 46 1.5g 6g
 wrdata sparam_sp.dat s_1_1

@@ -45,19 +45,4 @@ XC4IP IP qp3 cap_cmim w=3.21u l=3.21u ; 16 fF
 XC4QP QP in3 cap_cmim w=3.21u l=3.21u
 XC4IN IN qn3 cap_cmim w=3.21u l=3.21u
 XC4QN QN ip3 cap_cmim w=3.21u l=3.21u
-
-* WIRE LOADS
-* Stage-to-stage feeds are estimated at 1.5 fF each until extracted.
-XW1IP ip1 VSS cparasitic c=1.5f
-XW1QP qp1 VSS cparasitic c=1.5f
-XW1IN in1 VSS cparasitic c=1.5f
-XW1QN qn1 VSS cparasitic c=1.5f
-XW2IP ip2 VSS cparasitic c=1.5f
-XW2QP qp2 VSS cparasitic c=1.5f
-XW2IN in2 VSS cparasitic c=1.5f
-XW2QN qn2 VSS cparasitic c=1.5f
-XW3IP ip3 VSS cparasitic c=1.5f
-XW3QP qp3 VSS cparasitic c=1.5f
-XW3IN in3 VSS cparasitic c=1.5f
-XW3QN qn3 VSS cparasitic c=1.5f
 .ends ppf

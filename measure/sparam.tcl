@@ -25,8 +25,8 @@ set stages {
     pair {xdut.xbuffer.colp xdut.xbuffer.coln}
     pre_ef {xdut.xbuffer.efp xdut.xbuffer.efn}
     buffer {xdut.ppf_inp xdut.ppf_inn}
-    ppf_i {xdut.ppf_ip xdut.ppf_in}
-    ppf_q {xdut.ppf_qp xdut.ppf_qn}
+    ppf_i {xdut.xcore.ppf_ip xdut.xcore.ppf_in}
+    ppf_q {xdut.xcore.ppf_qp xdut.xcore.ppf_qn}
     out_i {ip in}
     out_q {qp qn}
 }
