@@ -25,8 +25,18 @@ foreach name [dict keys $table] {
     if {[string match *#* $name] || [string match time* $name] || $name eq "vcc"} {
         continue
     }
+    # The benches simulate the core's extracted netlist, which is flat: its inner nets are
+    # named xcore.xppf_ip1, and the inner nodes of its devices are left to Newton.
+    set node $name
+    if {[regexp {^xdut\.xcore\.(.*)$} $name -> inner]} {
+        set parts [split $inner .]
+        if {[llength $parts] > 2 || ([llength $parts] == 2 && [lindex $parts 0] ne "xppf")} {
+            continue
+        }
+        set node xdut.xcore.[join $parts _]
+    }
     set value [lindex [dict get $table $name] end]
-    lappend nodes [format "v(%s)={%.4f*vdd/%.2f}" $name $value $vdd]
+    lappend nodes [format "v(%s)={%.4f*vdd/%.2f}" $node $value $vdd]
 }
 if {[llength $nodes] < 50} {
     puts stderr "nodeset: only [llength $nodes] nodes read, the op point is incomplete"
