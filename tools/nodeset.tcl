@@ -25,15 +25,19 @@ foreach name [dict keys $table] {
     if {[string match *#* $name] || [string match time* $name] || $name eq "vcc"} {
         continue
     }
-    # The benches simulate the core's extracted netlist, which is flat: its inner nets are
-    # named xcore.xppf_ip1, and the inner nodes of its devices are left to Newton.
+    # The benches simulate the core's extracted netlist, which is flat: its nets are named
+    # xcore.xppf_ip1 and its HBTs xcore.xdriver_i_xqfp. Newton fails at ss_hot unless the
+    # HBTs' thermal nodes are set. The passives' inner nodes are renumbered, so they are left out.
     set node $name
     if {[regexp {^xdut\.xcore\.(.*)$} $name -> inner]} {
         set parts [split $inner .]
-        if {[llength $parts] > 2 || ([llength $parts] == 2 && [lindex $parts 0] ne "xppf")} {
+        if {[llength $parts] == 2 && [lindex $parts 0] eq "xppf"} {
+            set node xdut.xcore.[join $parts _]
+        } elseif {[llength $parts] == 3 && [string match xdriver_* [lindex $parts 0]]} {
+            set node xdut.xcore.[join [lrange $parts 0 1] _].[lindex $parts 2]
+        } elseif {[llength $parts] != 1} {
             continue
         }
-        set node xdut.xcore.[join $parts _]
     }
     set value [lindex [dict get $table $name] end]
     lappend nodes [format "v(%s)={%.4f*vdd/%.2f}" $node $value $vdd]
