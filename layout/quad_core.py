@@ -5,22 +5,19 @@ import pya
 
 OUT = globals().get("out", "build/gds/quad_core.gds")
 KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
-
 GRID = 0.005
 
 # Sheet resistance in ohm per square, nominal, from the kit's Magic technology (extract section)
-SHEET_TM1 = 0.018
+SHEET = {"TM1": 0.018, "TM2": 0.011}
 
 LAYERS = {
     "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
     "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0),
-    "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0), "Cont": (6, 0),
+    "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0),
 }
 METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
-TEXT = {m: (LAYERS[m][0], 25) for m in METALS}
-PIN = {m: (LAYERS[m][0], 2) for m in METALS}
 
-# Via between metal i and i+1: (name, size, space, lower enclosure, upper enclosure)
+# Via above each metal: name, cut, space, enclosure below, enclosure above
 VIAS = {
     "M1": ("V1", 0.19, 0.29, 0.06, 0.06),
     "M2": ("V2", 0.19, 0.29, 0.06, 0.06),
@@ -29,17 +26,37 @@ VIAS = {
     "M5": ("TV1", 0.42, 0.42, 0.1, 0.42),
     "TM1": ("TV2", 0.9, 1.06, 0.5, 0.5),
 }
-MIN_WIDTH = {"M1": 0.16, "M2": 0.2, "M3": 0.2, "M4": 0.2, "M5": 0.2, "TM1": 1.64, "TM2": 2.0}
+PAD = {"M1": 0.4, "M2": 0.4, "M3": 0.4, "M4": 0.4, "M5": 0.62, "TM1": 1.64, "TM2": 2.0}
 
-# STAGES: (R width, R length, C side), as circuits/ppf.sp
-STAGES = [(2.2, 3.98, 12.98), (1.8, 4.61, 8.19), (1.5, 5.43, 5.11), (1.3, 6.64, 3.21)]
+# STAGES: R width, R length, C side, as circuits/ppf.sp
+STAGES = {1: (2.2, 3.98, 12.98), 2: (1.8, 4.61, 8.19), 3: (1.5, 5.43, 5.11), 4: (1.3, 6.64, 3.21)}
 
-# Hub of stage k on the diagonals at (+-H[k], +-H[k]); stage 0 is INP and INN
-H = [8.0, 26.0, 38.0, 48.0, 59.5]
+# RINGS
+# Stage 4 is the innermost ring, so that the most sensitive nets are the shortest. The hub of
+# node k of a phase sits at (-U[k], H[k]) in its arm: the resistors of a phase climb a
+# staircase, each starting beside its inner hub and ending under its outer one.
+CAP_OFFSET = 1.6            # from the hub to the corner of the MIM
+R_OFFSET = 1.7              # from the inner hub to the centre line of the resistor
+R_START = 0.9               # from the inner hub to the start of the resistor body
+H = {4: 9.5}
+U = {4: 9.5}
+for k in (4, 3, 2, 1):
+    width, length, side = STAGES[k]
+    H[k - 1] = H[k] + max(length + 2.36, side + 2.5)
+    U[k - 1] = U[k] + R_OFFSET
 
-# Phases in ring order, each with its corner. Each takes its C from the next one.
-PHASES = [("ip", -1, 1), ("qp", 1, 1), ("in", 1, -1), ("qn", -1, -1)]
-PORT_OF = {"ip": "IP", "qp": "QP", "in": "IN", "qn": "QN"}
+# Arms in ring order; each is the previous one turned a quarter clockwise, and each phase
+# takes its C from the next arm.
+ARMS = [("ip", 0), ("qp", 3), ("in", 2), ("qn", 1)]
+PORT = {"ip": "IP", "qp": "QP", "in": "IN", "qn": "QN"}
+
+EF_X, EF_Y = -6.0, 6.0      # follower centre, turned half a turn so that its base faces the hub
+OUT_Y = EF_Y                # output strap from the follower to its sink
+SINK_X = -(H[0] + 9.0)
+VMIR_RING = H[0] + 15.0
+VSS_RING = H[0] + 19.0
+VSS_WIDTH = 6.0
+OWN_WIDTH = 3.0
 
 
 def snap(value):
@@ -49,250 +66,215 @@ def snap(value):
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
-top = layout.create_cell("quad_core")
 index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 for metal in METALS:
-    index[metal + ".text"] = layout.layer(*TEXT[metal])
-    index[metal + ".pin"] = layout.layer(*PIN[metal])
+    index[metal + ".text"] = layout.layer(LAYERS[metal][0], 25)
+    index[metal + ".pin"] = layout.layer(LAYERS[metal][0], 2)
 
 
-def rect(layer, x1, y1, x2, y2):
-    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(index[layer]).insert(box)
-    return box
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
 
+    def rect(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(index[layer]).insert(box)
 
-def pad(layer, x, y, width, height=None):
-    height = width if height is None else height
-    return rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    def pad(self, layer, x, y, width, height=None):
+        height = width if height is None else height
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
+    def wire(self, layer, points, width):
+        half = width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
-def wire(layer, points, width):
-    half = width / 2
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+    def vias(self, metal, x1, y1, x2, y2):
+        """As many cuts as fit in the box, inside the enclosure of both metals."""
+        name, size, space, lower, upper = VIAS[metal]
+        enclosure = max(lower, upper)
+        left, right = min(x1, x2) + enclosure, max(x1, x2) - enclosure
+        bottom, top = min(y1, y2) + enclosure, max(y1, y2) - enclosure
+        columns = max(1, int((right - left + space) / (size + space) + 1e-6))
+        rows = max(1, int((top - bottom + space) / (size + space) + 1e-6))
+        start_x = (left + right - (columns * size + (columns - 1) * space)) / 2
+        start_y = (bottom + top - (rows * size + (rows - 1) * space)) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = start_x + column * (size + space)
+                y = start_y + row * (size + space)
+                self.rect(name, x, y, x + size, y + size)
 
+    def stack(self, x, y, low, high, width=None):
+        """A pad on every metal from low to high, one via cut or more between each two."""
+        levels = METALS[METALS.index(low):METALS.index(high) + 1]
+        for lower, upper in zip(levels, levels[1:]):
+            name, size, space, enc_low, enc_up = VIAS[lower]
+            low_side = max(PAD[lower], size + 2 * enc_low, width or 0)
+            up_side = max(PAD[upper], size + 2 * enc_up, width or 0)
+            self.pad(lower, x, y, low_side)
+            self.pad(upper, x, y, up_side)
+            side = min(low_side, up_side)
+            self.vias(lower, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
-def vias(metal, x1, y1, x2, y2):
-    """Fill the overlap box of metal and the one above with as many cuts as fit."""
-    name, size, space, lower, upper = VIAS[metal]
-    enclosure = max(lower, upper)
-    left, right = min(x1, x2) + enclosure, max(x1, x2) - enclosure
-    bottom, top_edge = min(y1, y2) + enclosure, max(y1, y2) - enclosure
-    columns = max(1, int((right - left + space) / (size + space) + 1e-6))
-    rows = max(1, int((top_edge - bottom + space) / (size + space) + 1e-6))
-    span_x = columns * size + (columns - 1) * space
-    span_y = rows * size + (rows - 1) * space
-    start_x = (left + right - span_x) / 2
-    start_y = (bottom + top_edge - span_y) / 2
-    for column in range(columns):
-        for row in range(rows):
-            x = start_x + column * (size + space)
-            y = start_y + row * (size + space)
-            rect(name, x, y, x + size, y + size)
+    def label(self, metal, x, y, text, port=True):
+        self.cell.shapes(index[metal + ".text"]).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+        if port:
+            self.pad(metal + ".pin", x, y, 0.4)
 
-
-def stack(x, y, low, high, width=1.0, height=None):
-    """Pads on every metal from low to high at (x, y) with vias between them."""
-    height = width if height is None else height
-    levels = METALS[METALS.index(low):METALS.index(high) + 1]
-    for metal in levels:
-        w = max(width, MIN_WIDTH[metal])
-        h = max(height, MIN_WIDTH[metal])
-        if metal in ("TM1", "TM2") or (metal == "M5" and "TM1" in levels):
-            w = max(w, 1.9)
-            h = max(h, 1.9)
-        pad(metal, x, y, w, h)
-    for lower in levels[:-1]:
-        name, size, space, enc_low, enc_up = VIAS[lower]
-        w, h = width, height
-        if lower in ("M5", "TM1"):
-            w = h = max(size + 2 * max(enc_low, enc_up), 1.9)
-            pad(lower, x, y, w, h)
-        vias(lower, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-
-
-def label(metal, x, y, text, port=True):
-    top.shapes(index[metal + ".text"]).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
-    if port:
-        pad(metal + ".pin", x, y, 0.4)
-
-
-# DEVICES
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(snap(x), snap(y)))))
+    def place(self, cell, x, y, rotation=0):
+        trans = pya.DTrans(rotation, False, pya.DVector(snap(x), snap(y)))
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
 
 pcells = {}
 
 
 def pcell(name, **parameters):
+    # IHP's PCells are evaluated one at a time, each variant once
     key = (name, tuple(sorted(parameters.items())))
     if key not in pcells:
-        # IHP's PCells are made one at a time and frozen, because evaluating several at once
-        # has drawn broken devices.
-        variant = layout.create_cell(name, "SG13_dev", parameters)
-        pcells[key] = variant
+        pcells[key] = layout.create_cell(name, "SG13_dev", parameters)
     return pcells[key]
 
 
-kit = pya.Layout()
-kit.read(KIT_CELLS)
-npn_kit = layout.create_cell("npn13G2")
-npn_kit.copy_tree(kit.cell("npn13G2"))
-
-# HUBS
-for k, h in enumerate(H):
-    for name, sx, sy in PHASES:
-        stack(sx * h, sy * h, "M2", "M4", 1.0)
-
-
-def rotate(point, turns):
-    """Clockwise quarter turns about the centre."""
+def turn_cw(point, turns=1):
     x, y = point
     for _ in range(turns % 4):
         x, y = y, -x
     return x, y
 
 
-# RESISTORS on the diagonals, mirror images of each other, all drawn unrotated
-for k in range(1, 5):
-    width, length, side = STAGES[k - 1]
-    inner, outer = H[k - 1], H[k]
-    centre = (inner + outer) / 2
-    resistor = pcell("rppd", w="%gu" % width, l="%gu" % length, b="0")
-    for name, sx, sy in PHASES:
-        x, y = sx * centre, sy * centre
-        place(resistor, x - width / 2, y - length / 2)
-        pin_offset = length / 2 + 0.28
-        for pin_y, hub in ((y - pin_offset, None), (y + pin_offset, None)):
-            pad("M1", x, pin_y, width - 0.04, 0.3)
-            vias("M1", x - width / 2 + 0.02, pin_y - 0.15, x + width / 2 - 0.02, pin_y + 0.15)
-            pad("M2", x, pin_y, width - 0.04, 0.4)
-        # inner pin faces the centre
-        inner_pin = y - sy * pin_offset
-        outer_pin = y + sy * pin_offset
-        wire("M2", [(x, inner_pin), (x, sy * inner), (sx * inner, sy * inner)], 0.5)
-        wire("M2", [(x, outer_pin), (x, sy * outer), (sx * outer, sy * outer)], 0.5)
-
-# CAPACITORS on the sides: the north one is C of ip, the others are its quarter turns, so
-# that every link of a stage has the same length and layer
-for k in range(1, 5):
-    width, length, side = STAGES[k - 1]
-    inner, outer = H[k - 1], H[k]
-    centre = (inner + outer) / 2
-    capacitor = pcell("cmim", w="%gu" % side, l="%gu" % side)
-    half = side / 2
-    plate = half + 0.6
-    for turn in range(4):
-        cx, cy = rotate((0, centre), turn)
-        place(capacitor, cx - half, cy - half)
-        # top plate: TopMetal1 tab west of the plate, down to Metal3, to the outer hub
-        tab = plate + 1.6
-        tx, ty = rotate((-tab, centre), turn)
-        ex, ey = rotate((-(half - 0.345) + 0.2, centre), turn)
-        wire("TM1", [(ex, ey), (tx, ty)], 1.9)
-        stack(tx, ty, "M3", "TM1", 1.0)
-        path = [(-tab, centre), (-outer, centre), (-outer, outer)]
-        wire("M3", [rotate(p, turn) for p in path], 0.5)
-        # bottom plate: Metal5 tab east of the plate, down to Metal4, to the inner hub
-        bx, by = rotate((plate + 0.5, centre), turn)
-        wire("M5", [rotate((half, centre), turn), (bx, by)], 1.0)
-        stack(bx, by, "M4", "M5", 1.0)
-        path = [(plate + 0.5, centre), (inner, centre), (inner, inner)]
-        wire("M4", [rotate(p, turn) for p in path], 0.5)
-
-# INPUT: INP joins the two north-side stage-0 hubs, INN the two south-side ones, each fed at its
-# midpoint from the west edge on TopMetal2
-EDGE = 115.0
-for net, sy in (("INP", 1), ("INN", -1)):
-    y = sy * H[0]
-    wire("M3", [(-H[0], y), (H[0], y)], 0.5)
-    stack(0, y, "M3", "TM2", 1.0)
-    wire("TM2", [(-EDGE, y), (0, y)], 2.2)
-    label("TM2", -EDGE + 1.2, y, net)
-
-# DRIVERS at the corners, each beside its own PPF output
+kit = pya.Layout()
+kit.read(KIT_CELLS)
+follower = layout.create_cell("npn13G2")
+follower.copy_tree(kit.cell("npn13G2"))
 sink = pcell("npn13G2", Nx=3)
-hub_out = H[4]
-EF_OFFSET = 6.0
-SINK_OFFSET = 10.05
-RAIL_VCC = hub_out + 25.0
-RAIL_VMIR = hub_out + 28.0
-TRUNK_VSS = hub_out + 32.0
-RETURN_VSS = hub_out + 44.0
-TOP_VCC = hub_out + 14.0
-BOTTOM_VMIR = -hub_out - 12.0
-BOTTOM_VSS = -hub_out - 22.0
-junction_y = 2.3
-OWN_WIDTH = 5.0
-SHARED_WIDTH = 14.0
-returns = {}
-for name, sx, sy in PHASES:
-    hub_x, hub_y = sx * hub_out, sy * hub_out
-    ex = sx * (hub_out + EF_OFFSET)
-    ey = hub_y + 2.3
-    place(npn_kit, ex, ey)
-    # base feed from the PPF output, the same shape at every corner
-    wire("M1", [(ex, ey - 1.25), (ex, ey - 2.3)], 0.4)
-    stack(ex, ey - 2.3, "M1", "M2", 0.45)
-    wire("M2", [(hub_x, hub_y), (ex, hub_y)], 0.5)
-    label("M2", hub_x - sx * 1.5, hub_y, "ppf_" + name, port=False)
-    # collector to VCC
-    wire("M1", [(ex, ey + 1.25), (ex, ey + 2.5)], 0.4)
-    stack(ex, ey + 2.5, "M1", "M4", 0.6)
-    wire("M4", [(ex, ey + 2.5), (sx * RAIL_VCC, ey + 2.5)], 0.8)
+tie = pcell("ptap1", w="1.5u", l="1.5u")
 
-    # sink beside the follower, its collector on the output
-    kx = sx * (hub_out + EF_OFFSET + SINK_OFFSET)
-    place(sink, kx - 1.85, ey)
-    stack(ex, ey, "M2", "M3", 0.8)
-    wire("M3", [(ex, ey), (ex, ey + 1.24), (kx, ey + 1.24)], 0.5)
-    pad("M2", kx, ey + 1.24, 5.3, 0.29)
-    vias("M1", kx - 2.65, ey + 1.24 - 0.145, kx + 2.65, ey + 1.24 + 0.145)
-    rect("V2", kx - 0.095, ey + 1.145, kx + 0.095, ey + 1.335)
-    pad("M3", kx, ey + 1.24, 0.5, 0.5)
-    label("M3", (ex + kx) / 2, ey + 1.24, PORT_OF[name])
-    # sink base to VMIR
-    wire("M1", [(kx, ey - 1.25), (kx, ey - 2.3)], 0.4)
-    stack(kx, ey - 2.3, "M1", "M2", 0.45)
-    wire("M2", [(kx, ey - 2.3), (sx * RAIL_VMIR, ey - 2.3)], 0.5)
-    # sink emitter up to TopMetal1, then to the VSS trunk
-    stack(kx, ey, "M2", "TM1", 0.8)
-    # substrate tie beside the sink, on the VSS return
-    tie = pcell("ptap1", w="1.5u", l="1.5u")
-    tx = sx * (hub_out + EF_OFFSET + SINK_OFFSET + 7.5)
-    place(tie, tx - 0.75, ey - 0.75)
-    stack(tx, ey, "M1", "TM1", 1.0)
-    wire("TM1", [(kx, ey), (sx * TRUNK_VSS, ey), (sx * TRUNK_VSS, junction_y)], OWN_WIDTH)
-    returns[name] = [(kx, ey), (sx * TRUNK_VSS, ey), (sx * TRUNK_VSS, junction_y)]
+# ARM OF PHASE IP, drawn at the north-west; the other three are its quarter turns
+arm = Drawing(layout.create_cell("quad_core_arm"))
 
-# RAILS
-for sx in (-1, 1):
-    wire("M4", [(sx * RAIL_VCC, TOP_VCC), (sx * RAIL_VCC, -hub_out + 2.3 + 2.5)], 0.8)
-    wire("M2", [(sx * RAIL_VMIR, hub_out), (sx * RAIL_VMIR, BOTTOM_VMIR)], 0.8)
-    wire("TM1", [(sx * TRUNK_VSS, junction_y), (sx * RETURN_VSS, junction_y),
-                 (sx * RETURN_VSS, BOTTOM_VSS), (0, BOTTOM_VSS)], SHARED_WIDTH)
-wire("M4", [(-RAIL_VCC, TOP_VCC), (RAIL_VCC, TOP_VCC)], 0.8)
-wire("M2", [(-RAIL_VMIR, BOTTOM_VMIR), (RAIL_VMIR, BOTTOM_VMIR)], 0.8)
-label("M4", 0, TOP_VCC, "VCC")
-label("M2", 0, BOTTOM_VMIR, "VMIR")
-label("TM1", 0, BOTTOM_VSS, "VSS")
+# hubs: Metal2 for the resistors, Metal5 for the bottom-plate links, TopMetal1 for the top plates
+for k in range(5):
+    arm.stack(-U[k], H[k], "M2", "TM1" if k >= 1 else "M5")
+
+for k in (1, 2, 3, 4):
+    width, length, side = STAGES[k]
+
+    # resistor from beside its inner hub up to its outer hub
+    x = -U[k - 1]
+    body = H[k] + R_START
+    arm.place(pcell("rppd", w="%gu" % width, l="%gu" % length, b="0"), x - width / 2, body)
+    for pin_y in (body - 0.28, body + length + 0.28):
+        arm.vias("M1", x - width / 2 + 0.02, pin_y - 0.15, x + width / 2 - 0.02, pin_y + 0.15)
+        arm.pad("M2", x, pin_y, width - 0.04, 0.4)
+    arm.wire("M2", [(x, body - 0.28), (x, H[k]), (-U[k], H[k])], 0.3)
+    arm.wire("M2", [(x, body + length + 0.28), (x, H[k - 1])], 0.3)
+
+    # capacitor north-east of its hub. Its top plate is reached on TopMetal1 square to the plate's
+    # west edge, so that little TopMetal1 lies over its own bottom plate.
+    left, bottom = -U[k] + CAP_OFFSET, H[k] + CAP_OFFSET
+    capacitor = pcell("cmim", w="%gu" % side, l="%gu" % side)
+    arm.place(capacitor, left, bottom)
+    plate = capacitor.dbbox_per_layer(index["TM1"])
+    strap = bottom + plate.bottom + 0.82
+    arm.wire("TM1", [(-U[k], H[k]), (-U[k], strap), (left + plate.left + 0.5 - 0.82, strap)], 1.64)
+
+    # bottom plate out east on Metal5 to the outer hub of the next arm
+    centre = bottom + side / 2
+    target = turn_cw((-U[k - 1], H[k - 1]))
+    arm.wire("M5", [(left + side, centre), (target[0], centre), target], 0.3)
+
+# follower, base up to its hub
+arm.place(follower, EF_X, EF_Y, 2)
+arm.wire("M1", [(EF_X, EF_Y + 1.25), (EF_X, H[4])], 0.4)
+arm.stack(EF_X, H[4], "M1", "M2")
+# collector down to the supply cross in the middle
+arm.wire("M1", [(EF_X, EF_Y - 1.25), (EF_X, EF_Y - 2.7)], 0.4)
+arm.stack(EF_X, EF_Y - 2.7, "M1", "M4")
+arm.wire("M4", [(EF_X, EF_Y - 2.7), (0, EF_Y - 2.7), (0, 0)], 0.6)
+# emitter up to TopMetal2, out to the sink west of the rings
+arm.stack(EF_X, EF_Y, "M2", "TM2")
+sink_x = SINK_X
+arm.wire("TM2", [(EF_X, OUT_Y), (sink_x + 3.7, OUT_Y)], 2.0)
+arm.stack(sink_x + 3.7, OUT_Y, "M3", "TM2")
+
+# sink: collector strip on the output, emitter to VSS, base to VMIR
+sink_y = OUT_Y - 1.24
+arm.place(sink, sink_x - 1.85, sink_y)
+arm.wire("M3", [(sink_x + 3.7, OUT_Y), (sink_x, OUT_Y)], 0.4)
+arm.pad("M2", sink_x, OUT_Y, 5.3, 0.29)
+arm.vias("M1", sink_x - 2.65, OUT_Y - 0.145, sink_x + 2.65, OUT_Y + 0.145)
+arm.rect("V2", sink_x - 0.095, OUT_Y - 0.095, sink_x + 0.095, OUT_Y + 0.095)
+arm.pad("M3", sink_x, OUT_Y, 0.4)
+arm.stack(sink_x, sink_y, "M2", "TM1", 0.8)
+arm.wire("TM1", [(sink_x - 0.7, sink_y), (-VSS_RING, sink_y)], OWN_WIDTH)
+tie_x = sink_x - 7.5
+arm.place(tie, tie_x - 0.75, sink_y - 0.75)
+arm.stack(tie_x, sink_y, "M1", "TM1", 1.0)
+arm.wire("M1", [(sink_x, sink_y - 1.25), (sink_x, sink_y - 2.3)], 0.4)
+arm.stack(sink_x, sink_y - 2.3, "M1", "M2")
+arm.wire("M2", [(sink_x, sink_y - 2.3), (-VMIR_RING, sink_y - 2.3)], 0.5)
+
+# CORE
+core = Drawing(layout.create_cell("quad_core"))
+for name, rotation in ARMS:
+    core.place(arm.cell, 0, 0, rotation)
+
+# input: INP joins the stage-0 hubs of the ip and qp arms, INN those of the in and qn arms,
+# each fed at the middle of its route
+route = [(-U[0], H[0]), (H[0], H[0]), (H[0], U[0])]
+for net, turns in (("INP", 0), ("INN", 2)):
+    core.wire("M3", [turn_cw(point, turns) for point in route], 0.5)
+    core.label("M3", *turn_cw((-U[0] + (H[0] + U[0] + H[0] - U[0]) / 2, H[0]), turns), net)
+
+# supply rings and the supply point in the middle
+core.stack(0, 0, "M4", "TM2")
+core.label("TM2", 0, 0, "VCC")
+half = VMIR_RING
+core.wire("M2", [(-half, -half), (-half, half), (half, half), (half, -half), (-half, -half)], 0.8)
+core.label("M2", -half, 0, "VMIR")
+half = VSS_RING
+core.wire("TM1", [(-half, -half), (-half, half), (half, half), (half, -half), (-half, -half)], VSS_WIDTH)
+core.label("TM1", -half, sink_y, "VSS")
+
+# base feeds from each PPF output to its follower, drawn here so that each has its own route
+FEEDS = {name: [(-U[4], H[4]), (EF_X, H[4])] for name, rotation in ARMS}
+for turns, (name, rotation) in enumerate(ARMS):
+    core.wire("M2", [turn_cw(point, turns) for point in FEEDS[name]], 0.3)
+
+# outputs and the PPF outputs they follow
+for turns, (name, rotation) in enumerate(ARMS):
+    x, y = turn_cw(((sink_x + EF_X) / 2, OUT_Y), turns)
+    core.label("TM2", x, y, PORT[name])
+    x, y = turn_cw((-U[4], H[4]), turns)
+    core.label("M2", x, y, "ppf_" + name, port=False)
 
 # SINK RETURNS
-shared = [(TRUNK_VSS, junction_y), (RETURN_VSS, junction_y), (RETURN_VSS, BOTTOM_VSS), (0, BOTTOM_VSS)]
-
-
-def squares(points, width):
-    return sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(points, points[1:])) / width
-
-
-shared_ohm = SHEET_TM1 * squares(shared, SHARED_WIDTH)
-print("VSS return of each sink, TopMetal1 at %.0f mohm/sq:" % (SHEET_TM1 * 1e3))
-for name, points in returns.items():
-    own = SHEET_TM1 * squares(points, OWN_WIDTH)
-    print("  sink %s: own %.1f mohm, shared with its side %.1f mohm, total %.1f mohm" %
-          (name, own * 1e3, shared_ohm * 1e3, (own + shared_ohm) * 1e3))
+# Each sink's own TopMetal1 lead is the same; the ring then carries it to the VSS label,
+# both ways round.
+own = SHEET["TM1"] * (abs(-VSS_RING - sink_x) - 0.5 * VSS_WIDTH) / OWN_WIDTH
+perimeter = 8 * VSS_RING
+label_at = turn_cw((-VSS_RING, sink_y), 0)
+print("VSS return of each sink (TopMetal1 at %.0f mohm/sq, kit's nominal):" % (SHEET["TM1"] * 1e3))
+for turns, (name, rotation) in enumerate(ARMS):
+    joint = turn_cw((-VSS_RING, sink_y), turns)
+    # distance along the ring from the label to the joint
+    def along(point):
+        x, y = point
+        r = VSS_RING
+        if x == -r:
+            return r - y
+        if y == r:
+            return 2 * r + (x + r)
+        if x == r:
+            return 4 * r + (r - y)
+        return 6 * r + (r - x)
+    arc = abs(along(joint) - along(label_at)) % perimeter
+    ring = SHEET["TM1"] / VSS_WIDTH * arc * (perimeter - arc) / perimeter
+    print("  sink %s: own lead %.1f mohm, ring to the VSS label %.1f mohm, total %.1f mohm" %
+          (name, own * 1e3, ring * 1e3, (own + ring) * 1e3))
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
