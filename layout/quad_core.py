@@ -38,8 +38,8 @@ STAGES = {1: (2.2, 3.98, 12.98), 2: (1.8, 4.61, 8.19), 3: (1.5, 5.43, 5.11), 4: 
 CAP_OFFSET = 1.6            # from the hub to the corner of the MIM
 R_OFFSET = 1.7              # from the inner hub to the centre line of the resistor
 R_START = 0.9               # from the inner hub to the start of the resistor body
-H = {4: 9.5}
-U = {4: 9.5}
+H = {4: 7.0}
+U = {4: 7.0}
 for k in (4, 3, 2, 1):
     width, length, side = STAGES[k]
     H[k - 1] = H[k] + max(length + 2.36, side + 2.5)
@@ -50,7 +50,7 @@ for k in (4, 3, 2, 1):
 ARMS = [("ip", 0), ("qp", 3), ("in", 2), ("qn", 1)]
 PORT = {"ip": "IP", "qp": "QP", "in": "IN", "qn": "QN"}
 
-EF_X, EF_Y = -6.0, 6.0      # follower centre, turned half a turn so that its base faces the hub
+EF_X, EF_Y = -U[4], 3.3     # follower under its hub, turned half a turn so that its base faces it
 OUT_Y = EF_Y                # output strap from the follower to its sink
 SINK_X = -(H[0] + 9.0)
 VMIR_RING = H[0] + 15.0
