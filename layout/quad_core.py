@@ -35,14 +35,15 @@ STAGES = {1: (2.2, 3.98, 12.98), 2: (1.8, 4.61, 8.19), 3: (1.5, 5.43, 5.11), 4: 
 # Stage 4 is the innermost ring, so that the most sensitive nets are the shortest. The hub of
 # node k of a phase sits at (-U[k], H[k]) in its arm: the resistors of a phase climb a
 # staircase, each starting beside its inner hub and ending under its outer one.
-CAP_OFFSET = 1.6            # from the hub to the corner of the MIM
+CAP_OFFSET = 1.51           # from the hub up to the MIM, for 0.6 um of Metal5 between via and plate
+CAP_WEST = 1.2              # from the hub west to the MIM
 R_OFFSET = 1.7              # from the inner hub to the centre line of the resistor
 R_START = 0.9               # from the inner hub to the start of the resistor body
 H = {4: 7.0}
 U = {4: 7.0}
 for k in (4, 3, 2, 1):
     width, length, side = STAGES[k]
-    H[k - 1] = H[k] + max(length + 2.36, side + 2.5)
+    H[k - 1] = H[k] + max(length + 2.36, side + 4.0)
     U[k - 1] = U[k] + R_OFFSET
 
 # Arms in ring order; each is the previous one turned a quarter clockwise, and each phase
@@ -172,14 +173,13 @@ for k in (1, 2, 3, 4):
     arm.wire("M2", [(x, body - 0.28), (x, H[k]), (-U[k], H[k])], 0.3)
     arm.wire("M2", [(x, body + length + 0.28), (x, H[k - 1])], 0.3)
 
-    # capacitor north-east of its hub. Its top plate is reached on TopMetal1 square to the plate's
-    # west edge, so that little TopMetal1 lies over its own bottom plate.
-    left, bottom = -U[k] + CAP_OFFSET, H[k] + CAP_OFFSET
+    # capacitor straight above its hub, over its resistor, so that the TopMetal1 from the hub's
+    # via to the top plate is one short strap
+    left, bottom = -U[k] - CAP_WEST, H[k] + CAP_OFFSET
     capacitor = pcell("cmim", w="%gu" % side, l="%gu" % side)
     arm.place(capacitor, left, bottom)
     plate = capacitor.dbbox_per_layer(index["TM1"])
-    strap = bottom + plate.bottom + 0.82
-    arm.wire("TM1", [(-U[k], H[k]), (-U[k], strap), (left + plate.left + 0.5 - 0.82, strap)], 1.64)
+    arm.rect("TM1", -U[k] - 0.82, H[k] - 0.82, -U[k] + 0.82, bottom + plate.bottom + 0.5)
 
     # bottom plate out east on Metal5 to the outer hub of the next arm
     centre = bottom + side / 2
