@@ -2,9 +2,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/wakquad.toml
 JOBS ?= $(shell nproc)
 TCLSH ?= tclsh
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 BENCHES := sparam quadrature drive p1db powerup
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated test unit tt blocks review supply-sweep crossings clean
+.PHONY: all generated check-generated test unit tt blocks review supply-sweep crossings clean layout layout-report picture
 
 all: generated
 
@@ -25,9 +28,29 @@ check-generated:
 	$(TCLSH) tools/nodeset.tcl build/nodeset.inc
 	@cmp -s build/nodeset.inc benches/nodeset.inc || { echo "benches/nodeset.inc is stale: run make generated"; exit 1; }
 
+# DRAWN CORE
+layout: build/gds/quad_core.gds
+
+# The GDS is removed first, so that a failed script leaves none behind
+build/gds/quad_core.gds: layout/quad_core.py
+	@mkdir -p build/gds
+	rm -f $@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/quad_core.py -rd out=$@
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+layout-report: layout
+	$(SIGNOFF) extract signoff/quad_core.toml
+	$(TCLSH) layout/report.tcl build/extracted/quad_core.spice
+
+picture: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/picture.py -rd gds=build/gds/quad_core.gds -rd png=doc/quad_core.png
+
 # TESTS (CI runs this)
-test: check-generated
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+test: check-generated layout
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	$(TCLSH) tests/run.tcl
@@ -36,7 +59,7 @@ unit:
 	$(TCLSH) tests/run.tcl
 
 # THE IP AT THE TYPICAL CORNER
-tt: check-generated
+tt: check-generated layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/tt
 	@cat build/tt/spec/table.md
 
