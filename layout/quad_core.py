@@ -56,7 +56,7 @@ OUT_Y = EF_Y                # output strap from the follower to its sink
 SINK_X = -(H[0] + 9.0)
 VMIR_RING = H[0] + 15.0
 VSS_RING = H[0] + 19.0
-VSS_WIDTH = 6.0
+VSS_WIDTH = 14.0
 OWN_WIDTH = 3.0
 
 
@@ -237,7 +237,7 @@ core.wire("M2", [(-half, -half), (-half, half), (half, half), (half, -half), (-h
 core.label("M2", -half, 0, "VMIR")
 half = VSS_RING
 core.wire("TM1", [(-half, -half), (-half, half), (half, half), (half, -half), (-half, -half)], VSS_WIDTH)
-core.label("TM1", -half, sink_y, "VSS")
+core.label("TM1", -half, half, "VSS")
 
 # base feeds from each PPF output to its follower, drawn here so that each has its own route
 FEEDS = {name: [(-U[4], H[4]), (EF_X, H[4])] for name, rotation in ARMS}
@@ -252,29 +252,44 @@ for turns, (name, rotation) in enumerate(ARMS):
     core.label("M2", x, y, "ppf_" + name, port=False)
 
 # SINK RETURNS
-# Each sink's own TopMetal1 lead is the same; the ring then carries it to the VSS label,
-# both ways round.
+# Each sink's own TopMetal1 lead is the same. The ring carries all four currents to the VSS
+# label both ways round, so the potential at each joint is the sum over the four sinks.
+SINK_MA = 1.5
 own = SHEET["TM1"] * (abs(-VSS_RING - sink_x) - 0.5 * VSS_WIDTH) / OWN_WIDTH
 perimeter = 8 * VSS_RING
-label_at = turn_cw((-VSS_RING, sink_y), 0)
-print("VSS return of each sink (TopMetal1 at %.0f mohm/sq, kit's nominal):" % (SHEET["TM1"] * 1e3))
-for turns, (name, rotation) in enumerate(ARMS):
-    joint = turn_cw((-VSS_RING, sink_y), turns)
-    # distance along the ring from the label to the joint
-    def along(point):
-        x, y = point
-        r = VSS_RING
-        if x == -r:
-            return r - y
-        if y == r:
-            return 2 * r + (x + r)
-        if x == r:
-            return 4 * r + (r - y)
-        return 6 * r + (r - x)
-    arc = abs(along(joint) - along(label_at)) % perimeter
-    ring = SHEET["TM1"] / VSS_WIDTH * arc * (perimeter - arc) / perimeter
-    print("  sink %s: own lead %.1f mohm, ring to the VSS label %.1f mohm, total %.1f mohm" %
-          (name, own * 1e3, ring * 1e3, (own + ring) * 1e3))
+per_um = SHEET["TM1"] / VSS_WIDTH
+
+
+def along(point):
+    """Distance along the ring, clockwise from the north-west corner."""
+    x, y = point
+    r = VSS_RING
+    if abs(y - r) < 1e-6:
+        return x + r
+    if abs(x - r) < 1e-6:
+        return 2 * r + (r - y)
+    if abs(y + r) < 1e-6:
+        return 4 * r + (r - x)
+    return 6 * r + (y + r)
+
+
+def ring_mv(at, joint, label):
+    """Potential at 'at' from SINK_MA into 'joint', all of it leaving at 'label'."""
+    a = (along(joint) - along(label)) % perimeter
+    x = (along(at) - along(label)) % perimeter
+    if x <= a:
+        return per_um * x * SINK_MA * (perimeter - a) / perimeter
+    return per_um * (perimeter - x) * SINK_MA * a / perimeter
+
+
+joints = {name: turn_cw((-VSS_RING, sink_y), turns) for turns, (name, rotation) in enumerate(ARMS)}
+label_at = (-VSS_RING, VSS_RING)
+print("VSS return of each sink at %.1f mA, TopMetal1 at %.0f mohm/sq (the kit's nominal):"
+      % (SINK_MA, SHEET["TM1"] * 1e3))
+for name, joint in joints.items():
+    ring = sum(ring_mv(joint, other, label_at) for other in joints.values())
+    print("  sink %s: own lead %.1f mohm (%.2f mV), ring joint %.2f mV above the VSS label, total %.2f mV"
+          % (name, own * 1e3, own * SINK_MA, ring, own * SINK_MA + ring))
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
