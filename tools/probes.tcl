@@ -4,6 +4,9 @@
 
 namespace eval probes {
     variable subckts [dict create]
+    # Cells simulated from their extracted netlist, which is flat: below them a device is
+    # named xcore.xdriver_i_xqfp, not xcore.xdriver_i.xqfp
+    variable drawn {quad_core}
 }
 
 # SUBCIRCUITS OF THE PROJECT
@@ -69,8 +72,9 @@ proc probes::read_circuits {folder} {
 
 # Each HBT under cell, placed as instance with its ports on the given nets:
 # {path collector base emitter} with flat net names
-proc probes::hbts {cell instance nets} {
+proc probes::hbts {cell instance nets {flat 0}} {
     variable subckts
+    variable drawn
     if {![dict exists $subckts $cell]} {
         error "probes: no subcircuit '$cell' in circuits/"
     }
@@ -83,22 +87,25 @@ proc probes::hbts {cell instance nets} {
         dict set map $port $net
     }
 
+    set separator [expr {$flat ? "_" : "."}]
+    set below [expr {$flat || $cell in $drawn}]
     set found {}
     foreach entry [dict get $subckts $cell instances] {
         lassign $entry name model nodes
-        set flat {}
+        set path $instance$separator$name
+        set netlist {}
         foreach node $nodes {
             if {[dict exists $map $node]} {
-                lappend flat [dict get $map $node]
+                lappend netlist [dict get $map $node]
             } else {
-                lappend flat $instance.$node
+                lappend netlist $instance$separator$node
             }
         }
         if {$model eq "npn13g2"} {
-            lassign $flat collector base emitter
-            lappend found [list $instance.$name $collector $base $emitter]
+            lassign $netlist collector base emitter
+            lappend found [list $path $collector $base $emitter]
         } elseif {[dict exists $subckts $model]} {
-            lappend found {*}[hbts $model $instance.$name $flat]
+            lappend found {*}[hbts $model $path $netlist $below]
         }
     }
     return $found
