@@ -43,7 +43,7 @@ H = {4: 7.0}
 U = {4: 7.0}
 for k in (4, 3, 2, 1):
     width, length, side = STAGES[k]
-    H[k - 1] = H[k] + max(length + 2.36, side + 4.0)
+    H[k - 1] = H[k] + max(length + 1.9, side + 4.0)
     U[k - 1] = U[k] + R_OFFSET
 
 # Arms in ring order; each is the previous one turned a quarter clockwise, and each phase
@@ -51,7 +51,7 @@ for k in (4, 3, 2, 1):
 ARMS = [("ip", 0), ("qp", 3), ("in", 2), ("qn", 1)]
 PORT = {"ip": "IP", "qp": "QP", "in": "IN", "qn": "QN"}
 
-EF_X, EF_Y = -U[4], 3.3     # follower under its hub, turned half a turn so that its base faces it
+EF_X, EF_Y = -U[4], 3.55    # follower under its hub, turned half a turn so that its base faces it
 OUT_Y = EF_Y                # output strap from the follower to its sink
 SINK_X = -(H[0] + 9.0)
 VMIR_RING = H[0] + 15.0
@@ -184,7 +184,7 @@ for k in (1, 2, 3, 4):
     # bottom plate out east on Metal5 to the outer hub of the next arm
     centre = bottom + side / 2
     target = turn_cw((-U[k - 1], H[k - 1]))
-    arm.wire("M5", [(left + side, centre), (target[0], centre), target], 0.3)
+    arm.wire("M5", [(left + side, centre), (target[0], centre), target], 0.2)
 
 # follower, base up to its hub
 arm.place(follower, EF_X, EF_Y, 2)
