@@ -90,6 +90,22 @@ class Drawing:
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             self.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
+    def bend(self, layer, start, turn, end):
+        """A 0.3 um strip east from start to turn, then down at 45 degrees to end. The
+        diagonal edges run on x + y = constant, so that every corner is on the grid."""
+        half, slant = 0.15, 0.225
+        (x0, yc), (xt, _), (xe, ye) = [(snap(x), snap(y)) for x, y in (start, turn, end)]
+        # the end is cut square on x - y = cut, chosen so that its corners fall on the grid
+        c = xt + yc
+        cut = round((c + slant + xe - ye) / (2 * GRID)) * 2 * GRID - c - slant
+        upper = ((c + slant + cut) / 2, (c + slant - cut) / 2)
+        lower = ((c - slant + cut) / 2, (c - slant - cut) / 2)
+        points = [(x0, yc + half), (xt + slant - half, yc + half), upper, lower,
+                  (xt - slant + half, yc - half), (x0, yc - half)]
+        points = [(snap(x), snap(y)) for x, y in points]
+        polygon = pya.DPolygon([pya.DPoint(x, y) for x, y in points])
+        self.cell.shapes(index[layer]).insert(polygon)
+
     def vias(self, metal, x1, y1, x2, y2):
         """As many cuts as fit in the box, inside the enclosure of both metals."""
         name, size, space, lower, upper = VIAS[metal]
@@ -181,10 +197,15 @@ for k in (1, 2, 3, 4):
     plate = capacitor.dbbox_per_layer(index["TM1"])
     arm.rect("TM1", -U[k] - 0.82, H[k] - 0.82, -U[k] + 0.82, bottom + plate.bottom + 0.5)
 
-    # bottom plate out east on Metal5 to the outer hub of the next arm
+    # bottom plate out east on Metal5 to the outer hub of the next arm, the last stretch at
+    # 45 degrees where the drop is long enough to save length
     centre = bottom + side / 2
     target = turn_cw((-U[k - 1], H[k - 1]))
-    arm.wire("M5", [(left + side, centre), (target[0], centre), target], 0.2)
+    drop = centre - target[1]
+    if drop > 5.0:
+        arm.bend("M5", (left + side, centre), (target[0] - drop, centre), target)
+    else:
+        arm.wire("M5", [(left + side, centre), (target[0], centre), target], 0.2)
 
 # follower, base up to its hub
 arm.place(follower, EF_X, EF_Y, 2)
