@@ -29,10 +29,11 @@ link of a stage has the same shape and layer.
   phase's four resistors climb a staircase from hub to hub, each starting beside its inner hub
   and ending under its outer one, so that no resistor lead is longer than 2 um.
 * Each capacitor sits straight above its own hub, over its resistor, and one TopMetal1 strap
-  joins the hub to its top plate. Its bottom plate (Metal5) runs on a 0.3 um Metal5 link to the
-  outer hub of the next arm, so every MIM bottom plate faces the driving side.
+  joins the hub to its top plate. Its bottom plate runs on a Metal5 link, 0.2 um wide, to the
+  outer hub of the next arm, so every MIM bottom plate faces the driving side. The links of
+  stages 1 to 3 end at 45 degrees, with every corner on the 5 nm grid.
 * Each follower lies under its own PPF output, turned so that its base faces the hub, and its
-  base lead is 2.5 um of Metal1. The four collectors meet in the middle on Metal4, where VCC
+  base lead is 2.2 um of Metal1. The four collectors meet in the middle on Metal4, where VCC
   is a TopMetal2 pad.
 * Each output leaves its follower on TopMetal2 along the arm's axis to its sink outside the
   rings. The sinks' emitters join a 14 um TopMetal1 ring with the VSS label at its north-west
@@ -46,32 +47,33 @@ Matching
 
 Because the arms are quarter turns of one drawing, the four phases carry the same wiring to
 within the extraction's coupling between neighbours: the largest spread over the four phases
-is 0.03 fF. I and Q differ only where an arm's links pass its neighbour's, and the small-signal
-imbalance on the extracted core is 0.008 dB at ss_hot.
+is 0.02 fF. I and Q differ only where an arm's links pass its neighbour's, and the small-signal
+imbalance on the extracted core is at most 0.0085 dB over the five corners.
 
 Extracted capacitance
 ---------------------
 
 ``make layout-report`` extracts the core with ``signoff extract`` and prints each PPF net's
 total capacitance from that netlist (``layout/report.tcl``), wiring and MIM bottom plates,
-couplings counted on both nets, against the extraction budget. At commit ea7b8ae:
+couplings counted on both nets, against the extraction budget. At commit 03c9c8e:
 
 ========  ================================  ==========  =======  ==========  =======  ======
 nets      each net, fF                      largest     at most  spread      at most
 ========  ================================  ==========  =======  ==========  =======  ======
-stage 1   11.32, 11.30, 11.32, 11.30        11.32       4.0      0.02        0.3      over
-stage 2   7.49, 7.49, 7.49, 7.49            7.49        3.0      0.00        0.3      over
-stage 3   5.19, 5.19, 5.19, 5.19            5.19        2.5      0.00        0.3      over
-outputs   2.25, 2.25, 2.25, 2.25            2.25        2.5      0.00        0.3      within
-INP, INN  29.26, 29.26                      29.26       10.0     0.00        0.5      over
+stage 1   10.39, 10.38, 10.39, 10.37        10.39       4.0      0.02        0.3      over
+stage 2   6.97, 6.97, 6.97, 6.97            6.97        3.0      0.00        0.3      over
+stage 3   5.09, 5.09, 5.09, 5.09            5.09        2.5      0.00        0.3      over
+outputs   2.24, 2.24, 2.24, 2.24            2.24        2.5      0.00        0.3      within
+INP, INN  26.70, 26.70                      26.70       10.0     0.00        0.5      over
 ========  ================================  ==========  =======  ==========  =======  ======
 
 Phases are in the order ip, qp, in, qn. The PPF outputs meet their budget, and the stage
 nodes do not. On a stage node the bottom plate of the next capacitor alone gives 0.6 to
-1.7 fF, the Metal5 link 1.3 to 3 fF, and the fringe between each MIM's own plates 0.3 to
+1.7 fF, the Metal5 link most of the rest, and the fringe between each MIM's own plates 0.3 to
 0.7 fF, which Magic reports as wiring on both nets.
 
-Gain on the extracted core, sparam bench at ss_hot with the input buffer of commit b62cecd:
+Gain on the extracted core, ``sparam`` bench at ss_hot with the input buffer of commit
+b62cecd:
 
 ==============================================  ============  ===========  ===========
 netlist                                         gain, dB      imbalance    phase error
@@ -79,17 +81,19 @@ netlist                                         gain, dB      imbalance    phase
 schematic with estimated wire loads             -3.540        0.0015 dB    0.66 deg
 schematic, core without wire loads              -2.694        0.0015 dB    0.66 deg
 first floorplan, stage 1 innermost (23e0c77)    -6.205        0.024 dB     0.64 deg
-this floorplan (ea7b8ae)                        -4.028        0.008 dB     0.57 deg
+this floorplan (03c9c8e)                        -3.974        0.0085 dB    0.57 deg
 ==============================================  ============  ===========  ===========
 
-Extraction costs 0.49 dB against the schematic's estimated wire loads, so the gain row misses
-the specification's -4 dB by 0.03 dB at ss_hot until the input buffer's retune lands.
+Extraction costs 0.43 dB against the schematic's estimated wire loads, and the gain row holds
+by 0.03 dB at ss_hot. Over the five corners the same bench on commit 03c9c8e gives a gain of
+-3.16 (tt), -2.85 (ss_cold), -3.97 (ss_hot), -2.55 (ff_cold) and -3.55 dB (ff_hot), an
+imbalance of at most 0.0085 dB, a phase error of at most 0.63 deg and a VSWR of at most 1.10.
 
 The core's own row (``signoff/quad_core.toml``, bench ``benches/quad_core_ac.sp``) drives INP
 and INN from 10 ohm through the PPF's 6 pF input coupling and 4.6 kohm bias resistors, biases
-the sinks from a one-emitter mirror reference at 0.5 mA, and loads each output with 150 fF. The
-extracted core's phase error over 1.5 to 6 GHz is 0.57 to 0.63 deg over the five corners, and
-its I gain at 6 GHz is -5.74 dB at ss_hot.
+the sinks from a one-emitter mirror reference at 0.5 mA, and loads each output with 150 fF. On
+commit ef30e21 the extracted core's phase error over 1.5 to 6 GHz was 0.57 to 0.63 deg over the
+five corners, and its I gain at 6 GHz -5.74 dB at ss_hot.
 
 Sink returns
 ------------
@@ -102,9 +106,9 @@ TopMetal1's nominal 18 mohm/sq in the kit's Magic technology (extract section):
 =====  ================  ===============  ==========
 sink   own lead          ring joint       total
 =====  ================  ===============  ==========
-ip     18 mohm, 0.03 mV  0.28 mV          0.30 mV
-qp     18 mohm, 0.03 mV  0.29 mV          0.32 mV
-in     18 mohm, 0.03 mV  0.57 mV          0.59 mV
+ip     18 mohm, 0.03 mV  0.27 mV          0.30 mV
+qp     18 mohm, 0.03 mV  0.29 mV          0.31 mV
+in     18 mohm, 0.03 mV  0.56 mV          0.59 mV
 qn     18 mohm, 0.03 mV  0.56 mV          0.59 mV
 =====  ================  ===============  ==========
 
@@ -122,6 +126,6 @@ What the first cut leaves out
 * The sinks sit outside the rings on the output straps, not beside their followers, and the
   outputs leave on four sides. The crossing that pairs IP with IN and QP with QN is left to
   the level above, on the followers' outputs.
-* INP and INN carry 29 fF against the budget's 10 fF.
+* INP and INN carry 26.7 fF against the budget's 10 fF.
 * The VSS ring is not a single point: the sinks' joints differ by 0.29 mV.
 * The stage-1, 2 and 3 nodes exceed the extraction budget, see above.
