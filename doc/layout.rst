@@ -91,9 +91,10 @@ imbalance of at most 0.0085 dB, a phase error of at most 0.63 deg and a VSWR of 
 
 The core's own row (``signoff/quad_core.toml``, bench ``benches/quad_core_ac.sp``) drives INP
 and INN from 10 ohm through the PPF's 6 pF input coupling and 4.6 kohm bias resistors, biases
-the sinks from a one-emitter mirror reference at 0.5 mA, and loads each output with 150 fF. On
-commit ef30e21 the extracted core's phase error over 1.5 to 6 GHz was 0.57 to 0.63 deg over the
-five corners, and its I gain at 6 GHz -5.74 dB at ss_hot.
+the sinks from a one-emitter mirror reference at 0.5 mA, and loads each output with 150 fF. In
+``signoff run signoff/quad_core.toml`` on commit f9c5ac3 (the layout of 03c9c8e) the extracted
+core's phase error over 1.5 to 6 GHz is 0.57 to 0.63 deg over the five corners, and its I gain
+at 6 GHz is -5.60 dB at ss_hot.
 
 Sink returns
 ------------
