@@ -8,7 +8,7 @@ KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/
 GRID = 0.005
 
 # Sheet resistance in ohm per square, nominal, from the kit's Magic technology (extract section)
-SHEET = {"TM1": 0.018, "TM2": 0.011}
+SHEET = {"TM1": 0.018}
 
 LAYERS = {
     "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
@@ -248,7 +248,7 @@ for name, rotation in ARMS:
 route = [(-U[0], H[0]), (H[0], H[0]), (H[0], U[0])]
 for net, turns in (("INP", 0), ("INN", 2)):
     core.wire("M3", [turn_cw(point, turns) for point in route], 0.5)
-    core.label("M3", *turn_cw((-U[0] + (H[0] + U[0] + H[0] - U[0]) / 2, H[0]), turns), net)
+    core.label("M3", *turn_cw((H[0] - U[0], H[0]), turns), net)   # 2 H[0] of route, H[0] each way
 
 # supply rings and the supply point in the middle
 core.stack(0, 0, "M4", "TM2")
