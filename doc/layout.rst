@@ -25,9 +25,11 @@ link of a stage has the same shape and layer.
 
 * Stage 4 is the innermost ring and stage 1 the outermost, because the PPF outputs and the
   stage-3 nodes are the most sensitive nets and the links grow with the ring.
-* The node of stage k of a phase is a via stack (Metal1 to TopMetal1) called its hub. The
+* The node of stage k of a phase is a via stack (Metal2 to TopMetal1) called its hub. The
   phase's four resistors climb a staircase from hub to hub, each starting beside its inner hub
-  and ending under its outer one, so that no resistor lead is longer than 2 um.
+  and ending under its outer one. Every inner lead is 2.3 um of Metal2, and the outer lead
+  takes up what the ring needs beyond the resistor: 0.7 um at stage 4, 2.5 um at stage 3,
+  6.4 um at stage 2 and 11.8 um at stage 1, where it lies on INP or INN.
 * Each capacitor sits straight above its own hub, over its resistor, and one TopMetal1 strap
   joins the hub to its top plate. Its bottom plate runs on a Metal5 link, 0.2 um wide, to the
   outer hub of the next arm, so every MIM bottom plate faces the driving side. The links of
