@@ -284,3 +284,28 @@ which takes its own random draws and shifts every later one. Three runs of the c
 circuit gave the same three samples at tt to six digits, so the draws are fixed by the seeds.
 Runs are now made from a committed tree, and the figures in README come from the fresh clone
 that CI uses.
+
+Drawn core
+----------
+
+* The first floorplan put stage 1 in the innermost ring, the capacitors in the middle of each
+  ring's sides and every node at a ring corner. Each link then ran half a side, up to 60 um at
+  stage 4, and the extracted stage nodes carried 9 to 10 fF and the PPF outputs 6.7 fF. The
+  gain fell to -6.20 dB at ss_hot (``sparam`` at commit 23e0c77, against -3.54 dB on the
+  schematic). Stage 4 is now the innermost ring, the arms are quarter turns of one drawing,
+  each capacitor sits over its own hub and only its bottom plate runs to the next arm on
+  Metal5. The same run gives -4.03 dB at commit ea7b8ae.
+* With the core extracted, every whole-circuit bench stopped at the op point with a NaN in the
+  HBT self-heating limiter. ``.nodeset`` named the schematic's hierarchy, which the flat
+  extracted netlist does not have, and without the followers' and sinks' thermal nodes set,
+  Newton, gmin and source stepping and the transient fallback all fail at ss_hot, even on the
+  schematic core (deck of the ``sparam`` run at ss_hot rerun by hand with and without those
+  lines). ``tools/nodeset.tcl`` now names the core's nets and HBT nodes as the extracted
+  netlist does (``xcore.xppf_ip1``, ``xcore.xdriver_i_xqfp.t``) and leaves out the passives'
+  inner nodes, which extraction renumbers.
+* For the same reason the ``drive`` bench lost the followers' emitter currents. ``tools/probes.tcl``
+  names the HBTs below the drawn core in the extracted form (``drive`` at tt ran clean on
+  the tree of commit 1af7aea).
+* The kit's cmim PCell insets its TopMetal1 plate by 0.035 to 0.345 um, differently on each side
+  and for each size, so straps drawn against an assumed inset left notches under 1.64 um
+  (TM1.b). The script now reads the plate's box from the PCell.

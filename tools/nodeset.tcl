@@ -60,6 +60,20 @@ foreach name [dict keys [dict get $states ss_cold]] {
     if {[string match *#* $name] || [string match time* $name] || $name eq "vcc"} {
         continue
     }
+    # The benches simulate the core's extracted netlist, which is flat: its nets are named
+    # xcore.xppf_ip1 and its HBTs xcore.xdriver_i_xqfp. Newton fails at ss_hot unless the
+    # HBTs' thermal nodes are set. The passives' inner nodes are renumbered, so they are left out.
+    set node $name
+    if {[regexp {^xdut\.xcore\.(.*)$} $name -> inner]} {
+        set parts [split $inner .]
+        if {[llength $parts] == 2 && [lindex $parts 0] eq "xppf"} {
+            set node xdut.xcore.[join $parts _]
+        } elseif {[llength $parts] == 3 && [string match xdriver_* [lindex $parts 0]]} {
+            set node xdut.xcore.[join [lrange $parts 0 1] _].[lindex $parts 2]
+        } elseif {[llength $parts] != 1} {
+            continue
+        }
+    }
     set values {}
     foreach corner $outer {
         if {![dict exists $states $corner $name]} {
@@ -68,7 +82,7 @@ foreach name [dict keys [dict get $states ss_cold]] {
         }
         lappend values [format %.4f [lindex [dict get $states $corner $name] end]]
     }
-    lappend nodes [format "v(%s)={nsv(%s)}" $name [join $values {, }]]
+    lappend nodes [format "v(%s)={nsv(%s)}" $node [join $values {, }]]
 }
 if {[llength $nodes] < 50} {
     puts stderr "nodeset: only [llength $nodes] nodes read, the op point is incomplete"
