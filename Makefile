@@ -7,11 +7,7 @@ PDK_ROOT ?= /opt/pdk
 BENCHES := sparam quadrature drive p1db powerup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-<<<<<<< HEAD
-.PHONY: all generated check-generated test unit tt blocks review supply-sweep forced-states crossings clean
-=======
-.PHONY: all generated check-generated test unit tt blocks review supply-sweep crossings clean layout layout-report picture
->>>>>>> layout
+.PHONY: all generated check-generated test unit tt blocks review supply-sweep forced-states crossings clean layout layout-report picture
 
 all: generated
 
