@@ -10,6 +10,9 @@ Rlo lop lon 100
 .save i(vcc) v(ip) v(in) v(qp) v(qn) v(xdut.vmir) v(xdut.vb_pair)
 
 .control
+* nodeset at the corner's temperature
+alterparam tnode = $temp
+reset
 set wr_singlescale
 set wr_vecnames
 op

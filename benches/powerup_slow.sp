@@ -9,6 +9,9 @@ Rlo lop lon 100
 .save i(vcc) v(xdut.vmir)
 
 .control
+* nodeset at the corner's temperature
+alterparam tnode = $temp
+reset
 set wr_singlescale
 set wr_vecnames
 op

@@ -15,11 +15,15 @@ Bforce1 xdut.xbias.c 0 i = v(hold) * (v(xdut.xbias.c) - v(vcc)) / 10
 Bforce2 xdut.xbias.q 0 i = v(hold) * v(xdut.xbias.q) / 10
 
 .control
+* nodeset at the corner's temperature
+alterparam tnode = $temp
+reset
 set wr_singlescale
 set wr_vecnames
 save i(vcc) v(xdut.vmir) v(xdut.xbias.x) v(xdut.xbias.c) v(xdut.xbias.q)
 foreach level 1.71 1.89
   alterparam supply = $level
+  alterparam vdd = $level
   reset
 
   * live op point from the nodeset

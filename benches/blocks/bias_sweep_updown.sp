@@ -9,6 +9,9 @@ Vcc vcc 0 pwl(0 0 195u 1.95 200u 1.95 395u 0)
 Rlo lop lon 100
 
 .control
+* nodeset at the corner's temperature
+alterparam tnode = $temp
+reset
 set wr_singlescale
 set wr_vecnames
 save i(vcc) v(vcc) v(xdut.vmir)
