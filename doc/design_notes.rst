@@ -158,14 +158,11 @@ Bias
   at 82 to 154 MHz. The Nyquist plot circles -1 twice counter-clockwise at every corner, and the
   ramp settles on the op point, so the closed loop is stable with two such poles, but no Bode
   margin applies, and ``measure/loopgain.tcl`` refuses it at every corner.
-* In a copy with VLOOP_HELPER moved between MPO's drain and VMIR, where both the main loop and the
-  CM loop pass, the helper's loop gain is an ordinary one. It has 57.4 to 68.4 degrees of phase
-  margin, crossing unity at 11.6 to 29.8 MHz, and 10.2 to 12.9 dB of gain margin (the same
-  bench at the five corners, on commit 084f4f2 with only the break moved and the bench's probe
-  nodes changed). Moving CM across one inverting stage instead (c to q) or to VSS made the helper
-  unstable, with -100.7 and -5.8 degrees at tt, and the ramp then ended 674 and 35 mV away from
-  the op point. The break is to move to MPO's drain, and until then the helper's rows stand in
-  ``signoff/pending``.
+* VLOOP_HELPER now sits between MPO's drain and VMIR, where both the main loop and the CM loop
+  pass, and the helper's loop gain is an ordinary one. Only CM's local loop round QR and QC
+  stays closed, as a Miller capacitor's does. Moving CM across one inverting stage instead (c
+  to q) or to VSS made the helper unstable, with -100.7 and -5.8 degrees at tt, and the ramp
+  then ended 674 and 35 mV away from the op point (working copies of commit 084f4f2).
 * A start-up leg that pulled X down and was released by an NMOS on VBG let go below the core's
   turn-on at ss_cold and then oscillated between 0.5 and 1.3 V. Releasing on a copy of M3
   latched at x_rc_hi with VMIR collapsed. The leg is now released on Q2's current (MS3).
@@ -210,9 +207,12 @@ Bias
   (detector and the second branch of the reference copy).
 * Every HBT keeps 0.44 V or more of DC Vce at the five corners (QR at ss_cold; QDET 0.53 V at
   ss_hot), from a DC op of the whole circuit at commit ae66c55.
-* The loops were not re-measured here. MR's gate capacitance now hangs on x through 25 kohm,
-  MPL (400 um) and MDET (10 um) load x directly, and MPE and MPL add source
-  drop to MPO (47 mV at tt, 110 mV at ss_hot). The idle ripple of the bias lines is 1e-7 mV or less at every corner.
+* With the start-up devices in place (MR's gate on x through 25 kohm, MPL and MDET on x, MPE
+  and MPL in front of MPO) the core loop has 77.5 to 80.0 degrees of phase margin, crossing
+  unity at 5.2 to 7.9 MHz, and the helper loop 67.0 to 86.8 degrees, crossing at 4.0 to
+  22.0 MHz (ff_cold the least), with 12.8 dB or more of gain margin in both. The op point of
+  each run lies within 0.0003 mV of the end of its ramp (``loopgain_core`` and
+  ``loopgain_helper`` at the five corners, commit 4137bf6).
 
 Gain margin
 -----------
