@@ -97,7 +97,7 @@ forced-states:
 	done; done; exit $$status
 
 # The four crossings that the signed-off corners leave out, whole circuit and input buffer
-crossings:
+crossings: layout-report
 	$(TCLSH) tools/crossings.tcl
 
 clean:

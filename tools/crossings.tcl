@@ -1,6 +1,7 @@
 # Runs the whole circuit's sparam, drive and p1db benches and the input buffer's compression bench
-# at the corners that the signed-off five leave out, and holds each figure to the rows that
-# apply at every corner. Outside CI; the results go into doc/design_review.rst.
+# at the corners that the signed-off five leave out, with the core's extracted netlist, and
+# holds each figure to the rows that apply at every corner. Outside CI; the results go into
+# doc/design_review.rst.
 # usage: tclsh tools/crossings.tcl [CROSSING ...]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -72,6 +73,29 @@ if {[llength $benches] != 9} {
 }
 lappend benches compression benches/blocks/buffer_compression.sp {}
 
+# EXTRACTED CORE
+# The rows judge the drawn core from its extraction, so the crossings do too. Each deck takes
+# a copy of dut.inc whose wakquad reads that netlist in place of circuits/quad_core.sp.
+set extracted build/extracted/quad_core.spice
+if {![file exists $extracted] || [file mtime $extracted] < [file mtime build/gds/quad_core.gds]} {
+    puts stderr "crossings: $extracted is missing or older than the GDS; run make layout-report"
+    exit 2
+}
+set dut [file normalize build/crossings/dut]
+file delete -force $dut
+file mkdir $dut
+foreach path [glob circuits/*.sp] {
+    file copy $path $dut
+}
+file copy -force $extracted [file join $dut quad_core.sp]
+set handle [open [file join $dut dut.inc] w]
+puts -nonewline $handle [string map [list ../circuits/wakquad.sp [file join $dut wakquad.sp]] [slurp benches/dut.inc]]
+close $handle
+if {![string match *$dut/wakquad.sp* [slurp [file join $dut dut.inc]]]} {
+    puts stderr "crossings: benches/dut.inc does not include ../circuits/wakquad.sp"
+    exit 2
+}
+
 # RUNS
 set missed 0
 set failed 0
@@ -90,7 +114,11 @@ foreach crossing $crossings {
         set text [lindex $lines 0]\n.options\ $options
         foreach line [lrange $lines 1 end] {
             if {[regexp {^\.include\s+(\S+)$} $line -> path] && [file pathtype $path] eq "relative" && ![string match {$*} $path]} {
-                set line ".include [file normalize [file join [file dirname $deck] $path]]"
+                set path [file normalize [file join [file dirname $deck] $path]]
+                if {$path eq [file normalize benches/dut.inc]} {
+                    set path [file join $dut dut.inc]
+                }
+                set line ".include $path"
             }
             if {[string tolower [string trim $line]] eq ".end"} {
                 # the corner's supply goes last, as signoff puts it, over the deck's own
