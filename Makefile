@@ -76,21 +76,21 @@ review:
 
 # The whole circuit, 0 to 1.95 V and back at each corner: every snap of the supply
 # current must lie below 1.71 V, and both ways must agree over the supply range
-supply-sweep:
+supply-sweep: layout-report
 	$(BLOCKRUN) benches/blocks/bias_supply_sweep.sp ss_cold build/blocks/sweep
 	$(BLOCKRUN) benches/blocks/bias_supply_sweep.sp ff_cold build/blocks/sweep
 	@status=0; for corner in $(CORNERS); do \
-	    $(BLOCKRUN) benches/blocks/bias_sweep_updown.sp $$corner build/blocks/sweep/$$corner \
+	    $(BLOCKRUN) -extracted benches/blocks/bias_sweep_updown.sp $$corner build/blocks/sweep/$$corner \
 	        > build/blocks/sweep/$$corner.log 2>&1 || { echo "$$corner: the sweep failed"; status=1; continue; }; \
 	    $(TCLSH) measure/sweep.tcl build/blocks/sweep/$$corner/sweep.dat $$corner || status=1; \
 	done; exit $$status
 
 # Starts from a dead base line and from the helper held off, at 1.71 and 1.89 V at each
 # corner: each must end within 5 % of the live op point
-forced-states:
+forced-states: layout-report
 	@mkdir -p build/blocks/forced
 	@status=0; for corner in $(CORNERS); do for state in mirror helper; do \
-	    $(BLOCKRUN) benches/blocks/bias_forced_$$state.sp $$corner build/blocks/forced/$$corner \
+	    $(BLOCKRUN) -extracted benches/blocks/bias_forced_$$state.sp $$corner build/blocks/forced/$$corner \
 	        > build/blocks/forced/$$corner.$$state.log 2>&1 || { echo "$$corner $$state: the run failed"; status=1; }; \
 	    grep '^forced' build/blocks/forced/$$corner.$$state.log | sed "s/^/$$corner /"; \
 	    [ "$$(grep -c 'within 5 % = 1,' build/blocks/forced/$$corner.$$state.log)" = 2 ] || status=1; \

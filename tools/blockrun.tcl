@@ -1,13 +1,18 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/blockrun.tcl DECK CORNER OUTDIR
+# usage: tclsh tools/blockrun.tcl ?-extracted? DECK CORNER OUTDIR
 # Runs a block bench (a plain deck with no models of its own) at one corner.
 # The kit's models, temperature and vdd go in after the title line.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools corners.tcl]
+source [file join $root tools extracted.tcl]
 
+set extracted [expr {[lindex $argv 0] eq "-extracted"}]
+if {$extracted} {
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh tools/blockrun.tcl DECK CORNER OUTDIR"
+    puts stderr "usage: tclsh tools/blockrun.tcl ?-extracted? DECK CORNER OUTDIR"
     exit 2
 }
 lassign $argv deck corner outdir
@@ -24,6 +29,19 @@ file mkdir $outdir
 set handle [open $deck]
 set text [read $handle]
 close $handle
+
+# With -extracted a whole-circuit deck simulates the drawn core from its extraction, as the rows do
+if {$extracted} {
+    if {[string first {$ROOT/benches/dut.inc} $text] < 0} {
+        puts stderr "blockrun: $deck does not include \$ROOT/benches/dut.inc"
+        exit 2
+    }
+    if {[catch {extracted::dut $root [file join $outdir dut]} dutinc]} {
+        puts stderr "blockrun: $dutinc"
+        exit 2
+    }
+    set text [string map [list {$ROOT/benches/dut.inc} $dutinc] $text]
+}
 set text [string map [list {$ROOT} $root] $text]
 set title [lindex [split $text \n] 0]
 set body [join [lrange [split $text \n] 1 end] \n]

@@ -6,6 +6,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools corners.tcl]
+source [file join $root tools extracted.tcl]
 cd $root
 
 set crossings [expr {[llength $argv] ? $argv : {x_slow_hv x_fast_lv x_rc_hi x_rc_lo}}]
@@ -74,25 +75,8 @@ if {[llength $benches] != 9} {
 lappend benches compression benches/blocks/buffer_compression.sp {}
 
 # EXTRACTED CORE
-# The rows judge the drawn core from its extraction, so the crossings do too. Each deck takes
-# a copy of dut.inc whose wakquad reads that netlist in place of circuits/quad_core.sp.
-set extracted build/extracted/quad_core.spice
-if {![file exists $extracted] || [file mtime $extracted] < [file mtime build/gds/quad_core.gds]} {
-    puts stderr "crossings: $extracted is missing or older than the GDS; run make layout-report"
-    exit 2
-}
-set dut [file normalize build/crossings/dut]
-file delete -force $dut
-file mkdir $dut
-foreach path [glob circuits/*.sp] {
-    file copy $path $dut
-}
-file copy -force $extracted [file join $dut quad_core.sp]
-set handle [open [file join $dut dut.inc] w]
-puts -nonewline $handle [string map [list ../circuits/wakquad.sp [file join $dut wakquad.sp]] [slurp benches/dut.inc]]
-close $handle
-if {![string match *$dut/wakquad.sp* [slurp [file join $dut dut.inc]]]} {
-    puts stderr "crossings: benches/dut.inc does not include ../circuits/wakquad.sp"
+if {[catch {extracted::dut $root build/crossings/dut} dutinc]} {
+    puts stderr "crossings: $dutinc"
     exit 2
 }
 
@@ -116,7 +100,7 @@ foreach crossing $crossings {
             if {[regexp {^\.include\s+(\S+)$} $line -> path] && [file pathtype $path] eq "relative" && ![string match {$*} $path]} {
                 set path [file normalize [file join [file dirname $deck] $path]]
                 if {$path eq [file normalize benches/dut.inc]} {
-                    set path [file join $dut dut.inc]
+                    set path $dutinc
                 }
                 set line ".include $path"
             }
