@@ -214,6 +214,60 @@ Bias
   each run lies within 0.0003 mV of the end of its ramp (``loopgain_core`` and
   ``loopgain_helper`` at the five corners, commit 4137bf6).
 
+Supply sweep and forced states
+------------------------------
+
+A ramp that only rises follows one branch by construction, so the whole circuit is also swept
+from 0 to 1.95 V and back (``make supply-sweep``), and started from two wrong states held
+for 2 us at 1.71 and 1.89 V (``make forced-states``): VMIR at 0 V with x at VCC, and the
+helper off with c at VCC and q at 0 V. The first runs of both targets failed at every corner
+before simulating, because the nodeset names the core's nets as the extracted netlist does
+and these decks still read the schematic core. ``tools/blockrun.tcl -extracted`` now gives
+them the extracted core, as the crossings and the rows have it.
+
+.. list-table:: Supply sweep and forced states on the extracted core, commit ef3a22c
+   :header-rows: 1
+
+   * - corner
+     - snaps up, supply
+     - snaps down, supply
+     - up against down, 1.71 to 1.95 V
+     - forced states, largest error
+     - slowest return after release
+   * - tt
+     - 1.484 V
+     - 1.512 V
+     - 0.08 %
+     - 0.0005 %
+     - 521 ns
+   * - ss_cold
+     - 1.590 V
+     - 1.615 V
+     - 0.10 %
+     - 0.00003 %
+     - 964 ns
+   * - ss_hot
+     - 1.442 and 1.485 V
+     - 1.492 V
+     - 0.09 %
+     - 0.0002 %
+     - 792 ns
+   * - ff_cold
+     - 1.544 V
+     - 1.557 V
+     - 0.07 %
+     - 0.0010 %
+     - 484 ns
+   * - ff_hot
+     - 1.393 V
+     - 1.416 V
+     - 0.07 %
+     - 0.0006 %
+     - 350 ns
+
+Every snap lies below 1.71 V, and every forced start ends within 5 % of the live op point.
+The slowest return is from the dead base line, where the sinks wait for the reference.
+
 Gain margin
 -----------
 
