@@ -91,6 +91,16 @@ the first cut, and worked cases by hand (E1 to E5).
      - severity
      - fix
      - test or run, and what it showed
+   * - D1, E5
+     - On the 1 ms ramp the helper lifted VMIR with the supply before the reference ran (0.70 V at 0.95 V of supply at tt) and ngspice stopped on a saturated sink. The 100 ns ramp overshot the supply current to 40 to 43 mA. A ramp that only rises follows one branch, and nothing searched 1.71 to 1.89 V for a second state.
+     - high
+     - MPO draws through MPL (gate on x), MPE holds it off until a supply detector (QSENSE, RDET, QDET) clears the helper's headroom, and MR sees x through 25 kohm. Project rows hold the largest supply current and VMIR on both ramps within 10 % and 10 mV of their final values. ``make supply-sweep`` and ``make forced-states`` search for a second state.
+     - ``powerup`` and ``powerup_slow`` at the five corners (``signoff sim``, commit ef3a22c): the 1 ms ramp ends within 0.0009 % of the live op point at every corner, peaks 2.9 % and 4.4 mV at worst. The 100 ns ramp peaks 0 % at four corners and 15.25 % at ss_cold, which stays open (design notes, "Power-up bench"). Supply sweep: every snap between 1.39 and 1.62 V, up and down agree within 0.10 % over 1.71 to 1.95 V. Forced states: all 20 starts end within 0.001 % of the live op point, the slowest 964 ns after release (commit ef3a22c, extracted core).
+   * - D2, E3
+     - The idle ripple was taken on the differential outputs, where a bias-loop oscillation cancels, and over four periods of the core loop's crossing. The loop margins came from scratch decks that fell back to a transient op point.
+     - high
+     - Ripple on each single-ended output, VMIR and VB_PAIR over a dozen periods. ``loopgain_core`` and ``loopgain_helper`` break each loop with a 0 V source and a current probe inside the whole-circuit deck with its nodeset, and fail unless x, vbg, c and VMIR lie within 1 mV of the end of the 100 ns ramp. Rows hold each phase margin at 45 degrees. The planted fault ``bias_no_cc`` leaves CC out.
+     - Loop gain at the five corners (commit 4137bf6): core 77.5 to 80.0 degrees, helper 67.0 to 86.8 degrees, gain margin 12.8 dB or more, op point within 0.0003 mV of the ramp's end. Ripple 2.9e-5 mV at worst (ss_cold, ``powerup`` at commit ef3a22c). The faults check of the ``signoff run`` at commit @RUN@ catches ``bias_no_cc`` on the core loop's phase margin.
    * - D3, E1
      - The gain row held by only 0.46 dB at ss_hot (-3.54 dB) on the schematic, and the drawn core is budgeted to cost up to 0.35 dB.
      - high
@@ -106,4 +116,29 @@ the first cut, and worked cases by hand (E1 to E5).
      - low
      - The drive bench names the device at the least Vce over the cycle. The dips are kept, because the model stays forward-active there (design notes, "Vce over the LO cycle").
      - ``drive``: the pair's sink at 0.389 V (ss_cold) and, with R_C of 140 ohm, the pair at 0.335 V (ss_hot), both at 1.5 GHz. ``hbt_low_vce.sp`` at tt, ss_cold, ss_hot and ff_cold: collector current unchanged within 0.01% and |h21| at 6 GHz down 8 to 16% at 0.33 V of Vce, with no knee.
+   * - E2
+     - With the core's layout key set, a fault patched into ppf.sp reaches only LVS, so both circuit faults would stop being caught. A longer INP feed moves no row.
+     - high
+     - The PPF faults are gone. ``wiring_q_swapped`` swaps QP and QN at the top level (a slip a designer could make), aimed at the quadrature row. ``termination_leg`` stays in the input buffer. The layout fault ``layout_long_feed`` draws one EF base feed the long way.
+     - ``wiring_q_swapped`` on a copy at tt: Q at 269.5 degrees, row missed (commit 2eef7e0). Faults check of the ``signoff run`` at commit @RUN@: @FAULTS@.
+   * - E4
+     - The driver sinks are undegenerated copies of QR, so a difference of 1.9 mV in their VSS returns moves a sink by 10 % at -40 C, and the C-only extraction shows no row this.
+     - medium
+     - Every sink has the same 3 um TopMetal1 lead to a 14 um TopMetal1 VSS ring, and the layout script prints each return's resistance from its geometry.
+     - ``make layout-report`` (layout of 03c9c8e): each lead 18 mohm, the far joints 0.29 mV above the near ones at 1.5 mA a sink, about 1.5 % of sink current at -40 C. Not one VSS point as planned; open in ``signoff/pending`` (``vss_return``).
+   * - crossings
+     - The signed-off five corners leave out the crossings of process, supply and temperature, where the first cut's latch at x_rc_hi was found.
+     - medium
+     - ``make crossings`` runs the whole circuit's ``sparam``, ``drive`` and ``p1db`` benches on the extracted core and the input buffer's compression bench at x_slow_hv, x_fast_lv, x_rc_hi and x_rc_lo, and holds each figure to the rows that apply at every corner.
+     - Commit 823d0af: every row met at the four crossings. Least gain -2.87 dB (x_rc_lo), least input P1dB 1.37 dBm (x_rc_hi), largest phase error 0.63 degrees, largest Vce 1.35 V, zero-crossing error at most 1.92 degrees. The buffer's compression bench alone gives -0.05 dBm at x_rc_hi and -0.09 dBm at x_slow_hv, as it reads 1.3 to 2 dB below the whole circuit at the signed-off corners too, and it is printed, not held to a row.
+   * - passives
+     - Nothing showed that the kit's statistical models move two identical rppd or cap_cmim apart, so the mismatch row could have held on matched passives by construction.
+     - medium
+     - ``benches/passives_mismatch.sp`` holds two stage-1 rppd and two stage-1 cap_cmim and prints their difference under signoff's mismatch sampling.
+     - 30 samples at tt and ss_cold (``signoff sim`` on commit 7bc8b6e): sigma of the resistor difference 0.84 % against 0.82 % from the kit's coefficients, and of the capacitor difference 0.114 % against 0.109 %. No coefficients are typed in.
+   * - core
+     - The rows judged the PPF and drivers as schematics with estimated wire loads.
+     - high
+     - ``quad_core`` is drawn by ``layout/quad_core.py`` (see the layout note), with its own configuration (DRC, LVS, one row), and every whole-circuit row simulates its extracted netlist.
+     - @CORE@
 
