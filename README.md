@@ -51,7 +51,7 @@ The image rejection computed from the small-signal imbalance and phase error is 
 
 ## Use
 
-Simulate the IP at the typical corner and print its table (every bench but the mismatch samples and the 1 ms ramp):
+Simulate the IP at the typical corner and print its table (every bench but the mismatch samples and the 1 ms ramp), on the drawn core's extraction:
 
     make tt
 
@@ -59,9 +59,19 @@ Run the tests (CI runs this through `.ci/run`):
 
     make test
 
-`make test` checks that generated files are current, runs `signoff run signoff/wakquad.toml` over the
-five corners, prints the open items of `signoff/pending`, and ends with the measurement tests
-(`N passed, N failed`).
+`make test` checks that generated files are current, draws the core, runs `signoff run` on `signoff/wakquad.toml` (the whole IP, five corners, 30 mismatch samples, planted faults) and on `signoff/quad_core.toml` (the drawn core: DRC, LVS, extraction and its own row), prints the open items of `signoff/pending`, and ends with the measurement tests (`N passed, N failed`).
+
+Other targets, run outside CI:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws the core into `build/gds/quad_core.gds` |
+| `make layout-report` | extracts the core and prints each PPF net's capacitance against the extraction budget |
+| `make picture` | redraws `doc/quad_core.png` from the GDS |
+| `make crossings` | the whole circuit's `sparam`, `drive` and `p1db` benches and the buffer's compression bench at x_slow_hv, x_fast_lv, x_rc_hi and x_rc_lo |
+| `make supply-sweep` | the supply from 0 to 1.95 V and back at the five corners, with every snap and the hysteresis |
+| `make forced-states` | starts from a dead base line and from the helper held off, at 1.71 and 1.89 V at the five corners |
+| `make review` | block benches of the input buffer and the PPF |
 
 ## Tools
 
@@ -70,6 +80,8 @@ five corners, prints the open items of `signoff/pending`, and ends with the meas
 | ngspice 45 | every simulation, with the kit's models and OSDI devices |
 | signoff | the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending` |
 | tclsh 8.6 (Debian `tcl`) | measurement scripts, generators and tests |
+| KLayout (the image's, with the kit's PCells) | draws the core (`layout/quad_core.py`) and its picture |
+| Magic and netgen (the image's) | DRC, extraction and LVS, run by signoff |
 | make, patch | the build and the planted faults |
 
 The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
@@ -78,10 +90,11 @@ The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
 | folder | contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block (`bias`, `input_buffer`, `ppf`, `driver`) and the top level `wakquad` |
+| circuits/ | one SPICE subcircuit a block (`bias`, `input_buffer`, `ppf`, `driver`), the drawn core `quad_core` (PPF and both drivers) and the top level `wakquad` |
+| layout/ | the core's layout script, its capacitance report and its picture |
 | benches/ | the signoff benches (plain ngspice decks), their shared fixtures, and `blocks/` with the block benches run outside CI |
 | measure/ | Tcl scripts that turn each bench's tables into figures |
-| tools/ | the corner table, the block-bench runner and the generator of `benches/hbt_probes.inc` |
+| tools/ | the corner table, the block-bench runner, the crossings run, and the generators of `benches/hbt_probes.inc` and `benches/nodeset.inc` |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | measurement tests, their cases, and the planted faults |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review, and the layout note with its picture |
