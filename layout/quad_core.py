@@ -1,4 +1,3 @@
-import math
 import os
 import pya
 
@@ -7,7 +6,7 @@ KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/
 GRID = 0.005
 
 # Sheet resistance in ohm per square, nominal, from the kit's Magic technology (extract section)
-SHEET = {"TM1": 0.018, "TM2": 0.011}
+SHEET = {"M2": 0.088, "TM1": 0.018}
 
 LAYERS = {
     "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
@@ -29,36 +28,39 @@ PAD = {"M1": 0.4, "M2": 0.4, "M3": 0.4, "M4": 0.4, "M5": 0.62, "TM1": 1.64, "TM2
 
 # STAGES: R width, R length, C side, as circuits/ppf.sp
 STAGES = {1: (2.2, 3.98, 12.98), 2: (1.8, 4.61, 8.19), 3: (1.5, 5.43, 5.11), 4: (1.3, 6.64, 3.21)}
-HEAD = 0.28                 # rppd contact row beyond the body, each end
 
-# AXES
-# Each phase owns the capacitors on one axis (ip the north one), stage 4 innermost, and its
-# node k runs from the top plate of its own C k to the bottom plate of the next arm's C k+1.
-INNER = 15.8                # from the centre to the MIM of C4, set by the sinks and followers
-GAP = 1.0                   # between the Metal5 plates of neighbouring capacitors
-MARGIN = 0.6                # Metal5 bottom plate beyond the MIM
-EDGE = {4: INNER}
-for k in (3, 2, 1):
-    EDGE[k] = EDGE[k + 1] + STAGES[k + 1][2] + 2 * MARGIN + GAP
-HALF = EDGE[1] + STAGES[1][2] + MARGIN
+# RINGS
+# Stage 4 is the innermost ring, so that the most sensitive nets are the shortest. The hub of
+# node k of a phase sits at (-U[k], H[k]) in its arm: the resistors of a phase climb a
+# staircase, each starting beside its inner hub and ending under its outer one.
+CAP_OFFSET = 1.51           # from the hub up to the MIM, for 0.6 um of Metal5 between via and plate
+CAP_WEST = 1.2              # from the hub west to the MIM
+R_OFFSET = 1.7              # from the inner hub to the centre line of the resistor
+R_START = 0.9               # from the inner hub to the start of the resistor body
+H = {4: 7.0}
+U = {4: 7.0}
+for k in (4, 3, 2, 1):
+    width, length, side = STAGES[k]
+    H[k - 1] = H[k] + max(length + 1.9, side + 4.0)
+    U[k - 1] = U[k] + R_OFFSET
 
 # Arms in ring order; each is the previous one turned a quarter clockwise, and each phase
 # takes its C from the next arm.
 ARMS = [("ip", 0), ("qp", 3), ("in", 2), ("qn", 1)]
 PORT = {"ip": "IP", "qp": "QP", "in": "IN", "qn": "QN"}
-MIRROR = {"ip": (1, 1), "qp": (-1, 1), "in": (-1, -1), "qn": (1, -1)}
 
-# CENTRE
-# The sinks form a pinwheel round the VSS point; each follower sits on its own axis between
-# the pinwheel and its C4, with its base straight under the bottom stub of C4.
-SINK_LEFT, SINK_LOW = -9.05, 1.7            # pSD corner of the ip sink
-SINK_X = SINK_LEFT + 3.35 + 1.85            # emitter
-SINK_Y = SINK_LOW + 3.33
-BASE_TAP = INNER - 1.12                     # TopVia1 of the C4 bottom stub, over the follower base
-EF_Y = BASE_TAP - 1.45
-VCC_RING = 9.8
-VMIR_RING = -SINK_X
-STRAP = 3.0                                 # TopMetal1 emitter return
+EF_X, EF_Y = -U[4], 3.55    # follower under its hub, turned half a turn so that its base faces it
+OUT_Y = EF_Y                # Metal3 from the sink collector to the follower emitter
+
+# SINKS
+# Each sink stands upright in the pocket west of its follower, between the stage-4 and
+# stage-3 links of the next arm, and every wire that leaves the pocket passes under the
+# stage-4 link on Metal2 or Metal3, where the link would otherwise see the substrate.
+SINK_X, SINK_Y = -14.63, -0.4       # origin of the turned PCell
+VSS_Y = -1.8                        # centre line of the Metal2 emitter return
+VSS_STRAP = 4.0
+VMIR_HALF = 2.5
+VCC_HALF = 5.0
 
 
 def snap(value):
@@ -74,23 +76,11 @@ for metal in METALS:
     index[metal + ".pin"] = layout.layer(LAYERS[metal][0], 2)
 
 
-def turn_cw(point, turns=1):
-    x, y = point
-    for _ in range(turns % 4):
-        x, y = y, -x
-    return x, y
-
-
 class Drawing:
-    def __init__(self, cell, turns=0):
+    def __init__(self, cell):
         self.cell = cell
-        self.turns = turns
-
-    def at(self, x, y):
-        return turn_cw((x, y), self.turns)
 
     def rect(self, layer, x1, y1, x2, y2):
-        (x1, y1), (x2, y2) = self.at(x1, y1), self.at(x2, y2)
         box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
         self.cell.shapes(index[layer]).insert(box)
 
@@ -103,26 +93,21 @@ class Drawing:
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             self.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
-    def slant(self, layer, start, end, thick):
-        """A strip at 45 degrees with vertical ends, 'thick' high, so that every corner is on the grid."""
-        (x1, y1), (x2, y2) = [(snap(x), snap(y)) for x, y in (start, end)]
-        assert abs(abs(x2 - x1) - abs(y2 - y1)) < 1e-6, (start, end)
-        half = snap(thick / 2)
-        points = [(x1, y1 - half), (x2, y2 - half), (x2, y2 + half), (x1, y1 + half)]
-        points = [self.at(x, y) for x, y in points]
-        polygon = pya.DPolygon([pya.DPoint(snap(x), snap(y)) for x, y in points])
+    def bend(self, layer, start, turn, end):
+        """A 0.3 um strip east from start to turn, then down at 45 degrees to end. The
+        diagonal edges run on x + y = constant, so that every corner is on the grid."""
+        half, slant = 0.15, 0.225
+        (x0, yc), (xt, _), (xe, ye) = [(snap(x), snap(y)) for x, y in (start, turn, end)]
+        # the end is cut square on x - y = cut, chosen so that its corners fall on the grid
+        c = xt + yc
+        cut = round((c + slant + xe - ye) / (2 * GRID)) * 2 * GRID - c - slant
+        upper = ((c + slant + cut) / 2, (c + slant - cut) / 2)
+        lower = ((c - slant + cut) / 2, (c - slant - cut) / 2)
+        points = [(x0, yc + half), (xt + slant - half, yc + half), upper, lower,
+                  (xt - slant + half, yc - half), (x0, yc - half)]
+        points = [(snap(x), snap(y)) for x, y in points]
+        polygon = pya.DPolygon([pya.DPoint(x, y) for x, y in points])
         self.cell.shapes(index[layer]).insert(polygon)
-
-    def diamond(self, layer, x, y, radius):
-        """A square turned 45 degrees, so that a 45 degree line through it leaves no notch."""
-        points = [self.at(x + dx, y + dy) for dx, dy in ((radius, 0), (0, radius), (-radius, 0), (0, -radius))]
-        self.cell.shapes(index[layer]).insert(pya.DPolygon([pya.DPoint(snap(px), snap(py)) for px, py in points]))
-
-    def tap(self, x, y):
-        """Metal2 to Metal5 onto a 45 degree line."""
-        self.stack(x, y, "M2", "M4")
-        self.rect("V4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.diamond("M5", x, y, 0.4)
 
     def vias(self, metal, x1, y1, x2, y2):
         """As many cuts as fit in the box, inside the enclosure of both metals."""
@@ -153,15 +138,12 @@ class Drawing:
             self.vias(lower, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
     def label(self, metal, x, y, text, port=True):
-        x, y = self.at(x, y)
         self.cell.shapes(index[metal + ".text"]).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
         if port:
-            self.cell.shapes(index[metal + ".pin"]).insert(
-                pya.DBox(snap(x) - 0.2, snap(y) - 0.2, snap(x) + 0.2, snap(y) + 0.2))
+            self.pad(metal + ".pin", x, y, 0.4)
 
     def place(self, cell, x, y, rotation=0):
-        x, y = self.at(x, y)
-        trans = pya.DTrans((rotation - self.turns) % 4, False, pya.DVector(snap(x), snap(y)))
+        trans = pya.DTrans(rotation, False, pya.DVector(snap(x), snap(y)))
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
 
@@ -176,234 +158,130 @@ def pcell(name, **parameters):
     return pcells[key]
 
 
+def turn_cw(point, turns=1):
+    x, y = point
+    for _ in range(turns % 4):
+        x, y = y, -x
+    return x, y
+
+
 kit = pya.Layout()
 kit.read(KIT_CELLS)
 follower = layout.create_cell("npn13G2")
 follower.copy_tree(kit.cell("npn13G2"))
 sink = pcell("npn13G2", Nx=3)
 tie = pcell("ptap1", w="1.5u", l="1.5u")
-capacitors = {k: pcell("cmim", w="%gu" % side, l="%gu" % side) for k, (width, length, side) in STAGES.items()}
-plates = {k: cell.dbbox_per_layer(index["TM1"]) for k, cell in capacitors.items()}
-
-# NODE LINES
-# In the ip arm, node k leaves the west stub of its C k, drops, crosses the quarter at
-# 45 degrees on y = x + B[k] and lands on the north edge of the next arm's C k+1. Every
-# resistor is drawn upright and joins two neighbouring lines where they are R long apart
-# (plus a lead at R1), so the same resistor mirrored into another quarter meets the same
-# lines turned.
-LINE = 0.34                 # Metal5 line, 0.24 um across at 45 degrees (M5.g)
-STUB_X = {k: -(STAGES[k][2] / 2 + MARGIN + 0.21 + 0.31) for k in STAGES}
-STUB_Y = {k: EDGE[k] + plates[k].bottom + 0.82 for k in STAGES}
-LAND_X = {k: -EDGE[k + 1] + 0.3 for k in (1, 2, 3)}
-LAND_Y = {k: STAGES[k + 1][2] / 2 + MARGIN - 0.1 for k in (1, 2, 3)}
-SPAN = {k: STAGES[k][1] + 2 * HEAD for k in STAGES}
-
-B = {3: STUB_Y[3] - STUB_X[3] - 1.0}
-B[2] = B[3] + SPAN[3]
-B[1] = B[2] + SPAN[2]
-# INP lands on the west side of C1 above the stub of node 1, and on C1 of the qn arm
-B[0] = snap(STUB_Y[1] - STUB_X[1] + 1.2)
-LAND_Y[0] = STAGES[1][2] / 2 + MARGIN - 0.1
-FOOT = STAGES[1][2] / 2 + MARGIN + 0.4      # where INP leaves 45 degrees to land square on C1
-LAND_X[0] = FOOT - B[0]
-LEAD = B[0] - B[1] - SPAN[1]            # R1 to INP
-
-R_X = {1: -23.0, 2: -18.0, 3: -14.3}
-R4_X = -4.6                 # R4 stands beside C4, from the node 3 stub down to the follower base
-OUTPUT_STACK = (SINK_X, EF_Y)
-BRIDGE = (4.0, 12.0)                    # TopMetal1 crossing of IN under QN, and its twin under nothing
-IN_ROW = -12.8
-IP_ROW = 16.0
-
-print("B", {k: round(v, 3) for k, v in B.items()}, "lead", round(LEAD, 3), "edges", EDGE)
-for k in (1, 2, 3):
-    assert B[k] <= STUB_Y[k] - STUB_X[k] + 1e-9, k
-    assert LAND_X[k] + B[k] >= LAND_Y[k] + 0.3, k
-assert LEAD >= 0
-assert LAND_X[0] > -(EDGE[1] + STAGES[1][2] + MARGIN) + 0.2 and LAND_X[0] < -EDGE[1] + MARGIN
-
-
-def section(k):
-    if k == 0:
-        return LAND_X[0], -FOOT
-    return LAND_X[k], STUB_X[k]
-
-
-for k in (1, 2, 3):
-    for node, line in ((k - 1, B[k - 1]), (k, B[k])):
-        west, east = section(node)
-        for x in (R_X[k], -line - R_X[k]):
-            assert west - 1e-6 <= x <= east + 1e-6, (k, node, x, west, east)
 
 # ARM OF PHASE IP, drawn at the north-west; the other three are its quarter turns
-arm_cell = layout.create_cell("quad_core_arm")
-arm = Drawing(arm_cell)
+arm = Drawing(layout.create_cell("quad_core_arm"))
 
-for k, (width, length, side) in STAGES.items():
-    arm.place(capacitors[k], -side / 2, EDGE[k])
+# hubs: Metal2 for the resistors, Metal5 for the bottom-plate links, TopMetal1 for the top plates
+for k in range(5):
+    arm.stack(-U[k], H[k], "M2", "TM1" if k >= 1 else "M5")
 
-# top-plate stubs, west for nodes 1 to 3, south over the follower base for node 4
-for k in (1, 2, 3):
-    side, plate = STAGES[k][2], plates[k]
-    left = -side / 2 + plate.left
-    arm.rect("TM1", STUB_X[k] - 0.82, STUB_Y[k] - 0.82, left + 0.6, STUB_Y[k] + 0.82)
-    arm.stack(STUB_X[k], STUB_Y[k], "M5", "TM1")
-plate = plates[4]
-arm.rect("TM1", -0.82, BASE_TAP - 0.82, 0.82, EDGE[4] + plate.bottom + 0.6)
-arm.stack(0, BASE_TAP, "M1", "TM1")
+for k in (1, 2, 3, 4):
+    width, length, side = STAGES[k]
 
-# node lines 1 to 3
-for k in (1, 2, 3):
-    corner = (STUB_X[k], STUB_X[k] + B[k])
-    land = (LAND_X[k], LAND_X[k] + B[k])
-    arm.rect("M5", STUB_X[k] - LINE / 2, corner[1] - LINE / 2, STUB_X[k] + LINE / 2, STUB_Y[k])
-    arm.slant("M5", corner, land, LINE)
-    arm.rect("M5", LAND_X[k] - LINE / 2, LAND_Y[k], LAND_X[k] + LINE / 2, land[1] + LINE / 2)
-    arm.pad("M5", *corner, LINE)
-    arm.pad("M5", *land, LINE)
+    # resistor from beside its inner hub up to its outer hub
+    x = -U[k - 1]
+    body = H[k] + R_START
+    arm.place(pcell("rppd", w="%gu" % width, l="%gu" % length, b="0"), x - width / 2, body)
+    for pin_y in (body - 0.28, body + length + 0.28):
+        arm.vias("M1", x - width / 2 + 0.02, pin_y - 0.15, x + width / 2 - 0.02, pin_y + 0.15)
+        arm.pad("M2", x, pin_y, width - 0.04, 0.4)
+    arm.wire("M2", [(x, body - 0.28), (x, H[k]), (-U[k], H[k])], 0.3)
+    arm.wire("M2", [(x, body + length + 0.28), (x, H[k - 1])], 0.3)
 
-# R4 turns with its arm: upright in every quarter it would need a Metal5 line of its own
-# from the diagonal to the follower, about 1.3 fF more on each PPF output
-width, length, side = STAGES[4]
-arm.place(pcell("rppd", w="%gu" % width, l="%gu" % length, b="0"), R4_X - width / 2, BASE_TAP + HEAD)
-for pin_y in (BASE_TAP, BASE_TAP + SPAN[4]):
-    arm.vias("M1", R4_X - width / 2 + 0.02, pin_y - 0.15, R4_X + width / 2 - 0.02, pin_y + 0.15)
-    arm.pad("M2", R4_X, pin_y, width - 0.04, 0.4)
-arm.wire("M2", [(R4_X, BASE_TAP), (0, BASE_TAP)], 0.3)
-top = BASE_TAP + SPAN[4]
-arm.wire("M2", [(R4_X, top), (STUB_X[3], top)], 0.4)
-arm.stack(STUB_X[3], top, "M2", "M5")
-assert STUB_X[3] + B[3] < top < STUB_Y[3]
-arm.rect("M5", corner[0] - LINE / 2, BASE_TAP - LINE / 2, 0, BASE_TAP + LINE / 2)
+    # capacitor straight above its hub, over its resistor, so that the TopMetal1 from the hub's
+    # via to the top plate is one short strap
+    left, bottom = -U[k] - CAP_WEST, H[k] + CAP_OFFSET
+    capacitor = pcell("cmim", w="%gu" % side, l="%gu" % side)
+    arm.place(capacitor, left, bottom)
+    plate = capacitor.dbbox_per_layer(index["TM1"])
+    arm.rect("TM1", -U[k] - 0.82, H[k] - 0.82, -U[k] + 0.82, bottom + plate.bottom + 0.5)
 
-# INP half from R1 to C1 of the qn arm; the other half is drawn in the core for ip and in only
-west_end = max(R_X[1], -B[0] - R_X[1])
-arm.slant("M5", (LAND_X[0], FOOT), (west_end, west_end + B[0]), LINE)
-arm.rect("M5", LAND_X[0] - LINE / 2, LAND_Y[0], LAND_X[0] + LINE / 2, FOOT)
-arm.pad("M5", LAND_X[0], FOOT, LINE)
-arm.pad("M5", west_end, west_end + B[0], LINE)
+    # bottom plate out east on Metal5 to the outer hub of the next arm, the last stretch at
+    # 45 degrees where the drop is long enough to save length
+    centre = bottom + side / 2
+    target = turn_cw((-U[k - 1], H[k - 1]))
+    drop = centre - target[1]
+    if drop > 5.0:
+        arm.bend("M5", (left + side, centre), (target[0] - drop, centre), target)
+    else:
+        arm.wire("M5", [(left + side, centre), (target[0], centre), target], 0.2)
 
-# follower: base up into the stack under the C4 stub, collector down to the VCC ring,
-# emitter out on Metal2 to the output stack over the sink collector
-arm.place(follower, 0, EF_Y, 2)
-arm.wire("M1", [(0, EF_Y + 1.25), (0, BASE_TAP)], 0.4)
-arm.wire("M1", [(0, EF_Y - 1.25), (0, VCC_RING)], 0.4)
-arm.stack(0, VCC_RING, "M1", "M4")
-arm.wire("M2", [(0, EF_Y), OUTPUT_STACK], 0.4)
-arm.stack(*OUTPUT_STACK, "M2", "TM2")
+# follower, base up to its hub
+arm.place(follower, EF_X, EF_Y, 2)
+arm.wire("M1", [(EF_X, EF_Y + 1.25), (EF_X, H[4])], 0.4)
+arm.stack(EF_X, H[4], "M1", "M2")
+# collector down to the supply cross in the middle
+arm.wire("M1", [(EF_X, EF_Y - 1.25), (EF_X, EF_Y - 2.7)], 0.4)
+arm.stack(EF_X, EF_Y - 2.7, "M1", "M4")
+arm.wire("M4", [(EF_X, EF_Y - 2.7), (-VCC_HALF, EF_Y - 2.7)], 0.6)
+# emitter up to TopMetal2, where the output is labelled
+arm.stack(EF_X, EF_Y, "M2", "TM2")
 
-# sink: collector strip up to the output stack, emitter to the VSS point, base to VMIR
-sink_y = SINK_Y
-arm.place(sink, SINK_X - 1.85, sink_y)
-collector = sink_y + 1.24
-arm.pad("M2", SINK_X, collector, 5.3, 0.29)
-arm.vias("M1", SINK_X - 2.65, collector - 0.145, SINK_X + 2.65, collector + 0.145)
-arm.rect("V2", SINK_X - 0.095, collector - 0.095, SINK_X + 0.095, collector + 0.095)
-arm.wire("M3", [(SINK_X, collector), OUTPUT_STACK], 0.4)
-arm.stack(SINK_X, sink_y, "M2", "TM1", 0.8)
-arm.wire("TM1", [(SINK_X, sink_y), (SINK_X, 0), (0, 0)], STRAP)
-arm.wire("M1", [(SINK_X, sink_y - 1.25), (SINK_X, sink_y - 2.3)], 0.4)
-arm.stack(SINK_X, sink_y - 2.3, "M1", "M3")
+# sink, turned upright: collector strip on the west side, base strip on the east side
+arm.place(sink, SINK_X, SINK_Y, 1)
+middle = SINK_Y + 1.85
+collector, base = SINK_X - 1.24, SINK_X + 1.25
+arm.pad("M2", collector, middle, 0.29, 5.3)
+arm.vias("M1", collector - 0.145, middle - 2.65, collector + 0.145, middle + 2.65)
+arm.rect("V2", collector - 0.095, OUT_Y - 0.095, collector + 0.095, OUT_Y + 0.095)
+arm.wire("M3", [(collector, OUT_Y), (EF_X, OUT_Y)], 0.4)
+arm.rect("M2", SINK_X - 0.6, VSS_Y - VSS_STRAP / 2, -11.2, VSS_Y + VSS_STRAP / 2)
+arm.rect("M2", -11.2, VSS_Y - 0.5, -9.0, VSS_Y + 0.5)
+arm.rect("M2", -9.0, VSS_Y - VSS_STRAP / 2, 0, VSS_Y + VSS_STRAP / 2)
+arm.wire("M1", [(base, middle + 0.25), (base + 1.0, middle + 0.25)], 0.4)
+arm.stack(base + 1.0, middle + 0.25, "M1", "M3")
+arm.wire("M3", [(base + 1.0, middle + 0.25), (-VMIR_HALF, middle + 0.25)], 0.4)
 
 # CORE
-core_cell = layout.create_cell("quad_core")
-core = Drawing(core_cell)
+core = Drawing(layout.create_cell("quad_core"))
 for name, rotation in ARMS:
-    core.place(arm_cell, 0, 0, rotation)
+    core.place(arm.cell, 0, 0, rotation)
 
-# resistors, upright in every quarter, each mirrored from the ip one
-for k, (width, length, side) in STAGES.items():
-    if k == 4:
-        continue
-    x = R_X[k]
-    inner = x + B[k]
-    outer = inner + SPAN[k]
-    for name, (sx, sy) in MIRROR.items():
-        px = sx * x
-        terminals = sorted((sy * outer, sy * inner))
-        core.place(pcell("rppd", w="%gu" % width, l="%gu" % length, b="0"), px - width / 2, terminals[0] + HEAD)
-        for pin_y in terminals:
-            core.vias("M1", px - width / 2 + 0.02, pin_y - 0.15, px + width / 2 - 0.02, pin_y + 0.15)
-            core.pad("M2", px, pin_y, width - 0.04, 0.4)
-            if k == 1 and pin_y == sy * outer:
-                core.stack(px, pin_y, "M2", "M5")
-            else:
-                core.tap(px, pin_y)
-        if k == 1:
-            # the lead meets INP square, to leave no notch between the two
-            step = 0.6
-            knee = x + B[0] - 2 * step
-            core.rect("M5", px - LINE / 2, sy * outer - sy * LINE / 2, px + LINE / 2, sy * knee + sy * LINE / 2)
-            core.pad("M5", px, sy * knee, LINE)
-            core.slant("M5", (px, sy * knee), (px - sx * step, sy * (knee + step)), LINE)
-
-# INP from R1 of ip to the west side of its C1, INN the same half a turn round
+# input: INP joins the stage-0 hubs of the ip and qp arms, INN those of the in and qn arms,
+# each fed at the middle of its route
+route = [(-U[0], H[0]), (H[0], H[0]), (H[0], U[0])]
 for net, turns in (("INP", 0), ("INN", 2)):
-    half = Drawing(core_cell, turns)
-    half.slant("M5", (west_end, west_end + B[0]), (-FOOT, B[0] - FOOT), LINE)
-    half.pad("M5", -FOOT, B[0] - FOOT, LINE)
-    half.rect("M5", -FOOT, B[0] - FOOT - LINE / 2, -LAND_Y[0], B[0] - FOOT + LINE / 2)
-    half.diamond("M5", -B[0] / 2, B[0] / 2, 0.45)
-    half.label("M5", -B[0] / 2, B[0] / 2, net)
+    core.wire("M3", [turn_cw(point, turns) for point in route], 0.5)
+    core.label("M3", *turn_cw((H[0] - U[0], H[0]), turns), net)   # 2 H[0] of route, H[0] each way
 
-# VSS point: the four emitter straps meet over the substrate tie, and TopMetal2 takes the
-# current out at 45 degrees to the south-east corner
+# VSS point in the middle, over the substrate tie, where the four emitter returns meet;
+# the collectors meet on a Metal4 ring round it and the sink bases on a Metal3 ring inside
 core.place(tie, -0.75, -0.75)
-core.stack(0, 0, "M1", "TM1", 1.0)
-core.pad("TM1", 0, 0, 2 * (STRAP / 2 - SINK_X))
-core.stack(0, 0, "TM1", "TM2", 8.6)
-VSS_END = 46.0
-VSS_WIDTH = 5.6
-core.slant("TM2", (0, 0), (VSS_END, -VSS_END), VSS_WIDTH * math.sqrt(2))
-core.pad("TM2", VSS_END, -VSS_END, 8.6)
-core.label("TM2", VSS_END - 2.0, -VSS_END + 2.0, "VSS")
-
-# supply and mirror rings
-half = VCC_RING
+core.stack(0, 0, "M1", "TM2", 1.0)
+core.label("TM2", 0, 0, "VSS")
+half = VCC_HALF
 core.wire("M4", [(-half, -half), (-half, half), (half, half), (half, -half), (-half, -half)], 0.6)
 core.label("M4", -half, 0, "VCC")
-half = VMIR_RING
+half = VMIR_HALF
 core.wire("M3", [(-half, -half), (-half, half), (half, half), (half, -half), (-half, -half)], 0.4)
-core.label("M3", 0, half, "VMIR")
+core.label("M3", -half, 0, "VMIR")
 
-# OUTPUTS
-# IP and IN leave together to the west, QP and QN to the north. IN reaches the west side
-# under QN on a TopMetal1 bridge; QN takes the same bridge under nothing, so that both
-# N outputs carry the same wiring.
-x0, y0 = turn_cw(OUTPUT_STACK, 2)
-routes = {
-    "IP": [OUTPUT_STACK, (OUTPUT_STACK[0], IP_ROW), (-HALF, IP_ROW)],
-    "IN": [(x0, y0), (x0, IN_ROW), (-8.0, IN_ROW), (-8.0, BRIDGE[0])],
-    "IN_UP": [(-8.0, BRIDGE[1]), (-HALF, BRIDGE[1])],
-}
-for turns, (positive, negative) in ((0, ("IP", "IN")), (1, ("QP", "QN"))):
-    out = Drawing(core_cell, turns)
-    out.wire("TM2", routes["IP"], 2.0)
-    out.wire("TM2", routes["IN"], 2.0)
-    out.wire("TM2", routes["IN_UP"], 2.0)
-    for y in BRIDGE:
-        out.stack(-8.0, y, "TM1", "TM2", 2.0)
-    out.wire("TM1", [(-8.0, BRIDGE[0]), (-8.0, BRIDGE[1])], 1.9)
-    out.label("TM2", -HALF + 1.0, IP_ROW, positive)
-    out.label("TM2", -HALF + 1.0, BRIDGE[1], negative)
-
+# base feeds from each PPF output to its follower, drawn here so that each has its own route
+FEEDS = {name: [(-U[4], H[4]), (EF_X, H[4])] for name, rotation in ARMS}
 for turns, (name, rotation) in enumerate(ARMS):
-    x, y = turn_cw((0, BASE_TAP), turns)
+    core.wire("M2", [turn_cw(point, turns) for point in FEEDS[name]], 0.3)
+
+# outputs and the PPF outputs they follow
+for turns, (name, rotation) in enumerate(ARMS):
+    x, y = turn_cw((EF_X, EF_Y), turns)
+    core.label("TM2", x, y, PORT[name])
+    x, y = turn_cw((-U[4], H[4]), turns)
     core.label("M2", x, y, "ppf_" + name, port=False)
 
 # SINK RETURNS
-# Every emitter strap is the same L of TopMetal1 to the VSS point, so all four sinks see
-# the same drop; the 45 degree TopMetal2 strap carries the sum out.
+# The four Metal2 returns are quarter turns of one strap, so each sink sees the same drop
+# to the VSS point, and the VSS port sits on that point.
 SINK_MA = 1.5
-squares = (abs(SINK_Y) + abs(SINK_X)) / STRAP
-own = SHEET["TM1"] * squares
-out_squares = VSS_END * math.sqrt(2) / VSS_WIDTH
-connection = SHEET["TM2"] * out_squares
-print("VSS return of each sink at %.1f mA, TopMetal1 at %.0f and TopMetal2 at %.0f mohm/sq (the kit's nominal):"
-      % (SINK_MA, SHEET["TM1"] * 1e3, SHEET["TM2"] * 1e3))
+own = SHEET["M2"] * abs(SINK_X) / VSS_STRAP
+print("VSS return of each sink at %.1f mA, Metal2 at %.0f mohm/sq (the kit's nominal):"
+      % (SINK_MA, SHEET["M2"] * 1e3))
 for name, rotation in ARMS:
-    print("  sink %s: own strap %.1f mohm, %.3f mV to the VSS point" % (name, own * 1e3, own * SINK_MA))
-print("  VSS connection: %.1f mohm, %.2f mV at %.1f mA" % (connection * 1e3, connection * 4 * SINK_MA, 4 * SINK_MA))
+    print("  sink %s: own strap %.0f mohm, %.2f mV from its emitter to the VSS point" % (name, own * 1e3, own * SINK_MA))
+print("  VSS connection: the port is the VSS point, 0 mV of wiring at %.1f mA" % (4 * SINK_MA))
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
