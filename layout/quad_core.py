@@ -37,6 +37,9 @@ CAP_OFFSET = 1.51           # from the hub up to the MIM, for 0.6 um of Metal5 b
 CAP_WEST = 1.2              # from the hub west to the MIM
 R_OFFSET = 1.7              # from the inner hub to the centre line of the resistor
 R_START = 0.9               # from the inner hub to the start of the resistor body
+# R2 and R3 stand over their inner hubs, so that their sideways lead is on the outer node;
+# R4 moves 0.6 um of its lead off the PPF output onto the stage-3 node
+SHIFT = {1: 0.0, 2: R_OFFSET, 3: R_OFFSET, 4: 0.6}
 H = {4: 7.0}
 U = {4: 7.0}
 for k in (4, 3, 2, 1):
@@ -182,15 +185,15 @@ for k in range(5):
 for k in (1, 2, 3, 4):
     width, length, side = STAGES[k]
 
-    # resistor from beside its inner hub up to its outer hub
-    x = -U[k - 1]
+    # resistor from its inner hub up to its outer hub
+    x = -U[k - 1] + SHIFT[k]
     body = H[k] + R_START
     arm.place(pcell("rppd", w="%gu" % width, l="%gu" % length, b="0"), x - width / 2, body)
     for pin_y in (body - 0.28, body + length + 0.28):
         arm.vias("M1", x - width / 2 + 0.02, pin_y - 0.15, x + width / 2 - 0.02, pin_y + 0.15)
         arm.pad("M2", x, pin_y, width - 0.04, 0.4)
     arm.wire("M2", [(x, body - 0.28), (x, H[k]), (-U[k], H[k])], 0.3)
-    arm.wire("M2", [(x, body + length + 0.28), (x, H[k - 1])], 0.3)
+    arm.wire("M2", [(x, body + length + 0.28), (x, H[k - 1]), (-U[k - 1], H[k - 1])], 0.3)
 
     # capacitor straight above its hub, over its resistor, so that the TopMetal1 from the hub's
     # via to the top plate is one short strap
