@@ -62,6 +62,7 @@ OUT_Y = EF_Y                # Metal3 from the sink collector to the follower emi
 SINK_X, SINK_Y = -14.63, -0.4       # origin of the turned PCell
 VSS_Y = -1.8                        # centre line of the Metal2 emitter return
 VSS_STRAP = 4.0
+NECK, NECK_WIDTH = (-11.2, -9.0), 1.0   # the return narrows under the stage-4 link
 VMIR_HALF = 2.5
 VCC_HALF = 5.0
 
@@ -232,9 +233,9 @@ arm.pad("M2", collector, middle, 0.29, 5.3)
 arm.vias("M1", collector - 0.145, middle - 2.65, collector + 0.145, middle + 2.65)
 arm.rect("V2", collector - 0.095, OUT_Y - 0.095, collector + 0.095, OUT_Y + 0.095)
 arm.wire("M3", [(collector, OUT_Y), (EF_X, OUT_Y)], 0.4)
-arm.rect("M2", SINK_X - 0.6, VSS_Y - VSS_STRAP / 2, -11.2, VSS_Y + VSS_STRAP / 2)
-arm.rect("M2", -11.2, VSS_Y - 0.5, -9.0, VSS_Y + 0.5)
-arm.rect("M2", -9.0, VSS_Y - VSS_STRAP / 2, 0, VSS_Y + VSS_STRAP / 2)
+arm.rect("M2", SINK_X - 0.6, VSS_Y - VSS_STRAP / 2, NECK[0], VSS_Y + VSS_STRAP / 2)
+arm.rect("M2", NECK[0], VSS_Y - NECK_WIDTH / 2, NECK[1], VSS_Y + NECK_WIDTH / 2)
+arm.rect("M2", NECK[1], VSS_Y - VSS_STRAP / 2, 0, VSS_Y + VSS_STRAP / 2)
 arm.wire("M1", [(base, middle + 0.25), (base + 1.0, middle + 0.25)], 0.4)
 arm.stack(base + 1.0, middle + 0.25, "M1", "M3")
 arm.wire("M3", [(base + 1.0, middle + 0.25), (-VMIR_HALF, middle + 0.25)], 0.4)
@@ -279,7 +280,8 @@ for turns, (name, rotation) in enumerate(ARMS):
 # The four Metal2 returns are quarter turns of one strap, so each sink sees the same drop
 # to the VSS point, and the VSS port sits on that point.
 SINK_MA = 1.5
-own = SHEET["M2"] * abs(SINK_X) / VSS_STRAP
+neck = NECK[1] - NECK[0]
+own = SHEET["M2"] * ((abs(SINK_X) - neck) / VSS_STRAP + neck / NECK_WIDTH)
 print("VSS return of each sink at %.1f mA, Metal2 at %.0f mohm/sq (the kit's nominal):"
       % (SINK_MA, SHEET["M2"] * 1e3))
 for name, rotation in ARMS:
