@@ -309,3 +309,31 @@ Drawn core
 * The kit's cmim PCell insets its TopMetal1 plate by 0.035 to 0.345 um, differently on each side
   and for each size, so straps drawn against an assumed inset left notches under 1.64 um
   (TM1.b). The script now reads the plate's box from the PCell.
+* The first second cut redrew the filter with mirror symmetry about both axes. Each phase
+  owned the capacitors on one axis, stage 4 innermost, R1 to R3 stood upright on 45 degree
+  Metal5 node lines so that the same resistor mirrored into another quarter met the same lines
+  turned, the sinks formed a pinwheel round the VSS point and both output pairs left the core
+  together over one TopMetal1 crossing. It passed DRC and LVS, and INP fell to 15.6 fF, but
+  the stage-2 and stage-3 nodes and the PPF outputs rose to 7.49, 5.78 and 2.86 fF (6.97, 5.09
+  and 2.24 in the first cut) and the gain to -3.265 dB at ss_hot (``make layout-report`` and
+  ``sparam`` at ss_hot on commit 6a83ac6). The pinwheel of sinks and followers pushes C4 out to
+  15.8 um from the middle, the parallel node lines 3.7 to 4.2 um apart couple 0.4 to 0.5 fF
+  between neighbouring stages in Magic's sidewall term, and by the same term the Metal5 pad
+  under each C4 stub, 0.21 um from the plate, adds about 0.14 fF to each PPF output. We kept
+  the first cut's rings and moved only the drivers.
+* With each sink upright in the pocket beside its follower and four Metal2 returns to one VSS
+  point in the middle, the stage-3 nodes carried 5.20 fF and the PPF outputs 2.28 fF
+  (``make layout-report`` on commit 9c4e349). Every wire that leaves a pocket passes the next
+  arm's stage-4 link, and each of the two that the first cut did not have (emitter return and
+  VMIR) adds 0.05 to 0.09 fF to every stage-3 node, under the link or over it. R2 and R3 now
+  stand over their inner hubs and R4 0.6 um nearer to its hub, which moves lead length onto the
+  outer nodes, and no PPF net exceeds the first cut's figure (commit f8aed5b). The gain went
+  from -3.192 to -3.145 dB at ss_hot, because the outputs no longer carry the 52 um straps to
+  the outer sinks.
+* Bringing every capacitor 0.36 um nearer to its hub, to shorten the TopMetal1 straps, made
+  every PPF net worse (stage 3 from 4.99 to 5.27 fF and the outputs from 2.28 to 2.33 fF,
+  ``make layout-report`` on the tree of commit 9c4e349 with R2 and R3 over their hubs), because
+  the hub's Metal5 pad then sat 0.24 um from the bottom plate. The 0.6 um gap was kept.
+* The planted feed fault at about 65 um of Metal2 added 3.9 fF to one PPF output and 0.47 dB
+  of imbalance at tt, under the row's 0.5 dB (``make tt`` on a patched copy of commit
+  f8aed5b). The loop now runs about 90 um, which adds 5.6 fF and 0.66 dB.
