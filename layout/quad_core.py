@@ -37,8 +37,8 @@ CAP_OFFSET = 1.51           # from the hub up to the MIM, for 0.6 um of Metal5 b
 CAP_WEST = 1.2              # from the hub west to the MIM
 R_OFFSET = 1.7              # from the inner hub to the centre line of the resistor
 R_START = 0.9               # from the inner hub to the start of the resistor body
-# R2 and R3 stand over their inner hubs, so that their sideways lead is on the outer node;
-# R4 moves 0.6 um of its lead off the PPF output onto the stage-3 node
+# R2 and R3 stand over their inner hubs, which puts their sideways lead on the outer node.
+# R4 moves 0.6 um of its lead from the PPF output to the stage-3 node.
 SHIFT = {1: 0.0, 2: R_OFFSET, 3: R_OFFSET, 4: 0.6}
 H = {4: 7.0}
 U = {4: 7.0}
@@ -218,7 +218,7 @@ for k in (1, 2, 3, 4):
 arm.place(follower, EF_X, EF_Y, 2)
 arm.wire("M1", [(EF_X, EF_Y + 1.25), (EF_X, H[4])], 0.4)
 arm.stack(EF_X, H[4], "M1", "M2")
-# collector down to the supply cross in the middle
+# collector down to the VCC ring
 arm.wire("M1", [(EF_X, EF_Y - 1.25), (EF_X, EF_Y - 2.7)], 0.4)
 arm.stack(EF_X, EF_Y - 2.7, "M1", "M4")
 arm.wire("M4", [(EF_X, EF_Y - 2.7), (-VCC_HALF, EF_Y - 2.7)], 0.6)
@@ -252,8 +252,8 @@ for net, turns in (("INP", 0), ("INN", 2)):
     core.wire("M3", [turn_cw(point, turns) for point in route], 0.5)
     core.label("M3", *turn_cw((H[0] - U[0], H[0]), turns), net)   # 2 H[0] of route, H[0] each way
 
-# VSS point in the middle, over the substrate tie, where the four emitter returns meet;
-# the collectors meet on a Metal4 ring round it and the sink bases on a Metal3 ring inside
+# VSS point in the middle, over the substrate tie, where the four emitter returns meet.
+# The collectors meet on a Metal4 ring round it, the sink bases on a Metal3 ring inside.
 core.place(tie, -0.75, -0.75)
 core.stack(0, 0, "M1", "TM2", 1.0)
 core.label("TM2", 0, 0, "VSS")
