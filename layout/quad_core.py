@@ -1,5 +1,3 @@
-# Run: klayout -zz -r layout/quad_core.py -rd out=build/gds/quad_core.gds
-# with KLAYOUT_PATH set to the kit's klayout folder, so that library SG13_dev is loaded.
 import os
 import pya
 
@@ -8,7 +6,7 @@ KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/
 GRID = 0.005
 
 # Sheet resistance in ohm per square, nominal, from the kit's Magic technology (extract section)
-SHEET = {"TM1": 0.018}
+SHEET = {"M2": 0.088, "TM1": 0.018}
 
 LAYERS = {
     "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
@@ -39,6 +37,9 @@ CAP_OFFSET = 1.51           # from the hub up to the MIM, for 0.6 um of Metal5 b
 CAP_WEST = 1.2              # from the hub west to the MIM
 R_OFFSET = 1.7              # from the inner hub to the centre line of the resistor
 R_START = 0.9               # from the inner hub to the start of the resistor body
+# R2 and R3 stand over their inner hubs, which puts their sideways lead on the outer node.
+# R4 moves 0.6 um of its lead from the PPF output to the stage-3 node.
+SHIFT = {1: 0.0, 2: R_OFFSET, 3: R_OFFSET, 4: 0.6}
 H = {4: 7.0}
 U = {4: 7.0}
 for k in (4, 3, 2, 1):
@@ -52,12 +53,18 @@ ARMS = [("ip", 0), ("qp", 3), ("in", 2), ("qn", 1)]
 PORT = {"ip": "IP", "qp": "QP", "in": "IN", "qn": "QN"}
 
 EF_X, EF_Y = -U[4], 3.55    # follower under its hub, turned half a turn so that its base faces it
-OUT_Y = EF_Y                # output strap from the follower to its sink
-SINK_X = -(H[0] + 9.0)
-VMIR_RING = H[0] + 15.0
-VSS_RING = H[0] + 19.0
-VSS_WIDTH = 14.0
-OWN_WIDTH = 3.0
+OUT_Y = EF_Y                # Metal3 from the sink collector to the follower emitter
+
+# SINKS
+# Each sink stands upright in the pocket west of its follower, between the stage-4 and
+# stage-3 links of the next arm, and every wire that leaves the pocket passes under the
+# stage-4 link on Metal2 or Metal3, where the link would otherwise see the substrate.
+SINK_X, SINK_Y = -14.63, -0.4       # origin of the turned PCell
+VSS_Y = -1.8                        # centre line of the Metal2 emitter return
+VSS_STRAP = 4.0
+NECK, NECK_WIDTH = (-11.2, -9.0), 1.0   # the return narrows under the stage-4 link
+VMIR_HALF = 2.5
+VCC_HALF = 5.0
 
 
 def snap(value):
@@ -179,15 +186,15 @@ for k in range(5):
 for k in (1, 2, 3, 4):
     width, length, side = STAGES[k]
 
-    # resistor from beside its inner hub up to its outer hub
-    x = -U[k - 1]
+    # resistor from its inner hub up to its outer hub
+    x = -U[k - 1] + SHIFT[k]
     body = H[k] + R_START
     arm.place(pcell("rppd", w="%gu" % width, l="%gu" % length, b="0"), x - width / 2, body)
     for pin_y in (body - 0.28, body + length + 0.28):
         arm.vias("M1", x - width / 2 + 0.02, pin_y - 0.15, x + width / 2 - 0.02, pin_y + 0.15)
         arm.pad("M2", x, pin_y, width - 0.04, 0.4)
     arm.wire("M2", [(x, body - 0.28), (x, H[k]), (-U[k], H[k])], 0.3)
-    arm.wire("M2", [(x, body + length + 0.28), (x, H[k - 1])], 0.3)
+    arm.wire("M2", [(x, body + length + 0.28), (x, H[k - 1]), (-U[k - 1], H[k - 1])], 0.3)
 
     # capacitor straight above its hub, over its resistor, so that the TopMetal1 from the hub's
     # via to the top plate is one short strap
@@ -211,32 +218,27 @@ for k in (1, 2, 3, 4):
 arm.place(follower, EF_X, EF_Y, 2)
 arm.wire("M1", [(EF_X, EF_Y + 1.25), (EF_X, H[4])], 0.4)
 arm.stack(EF_X, H[4], "M1", "M2")
-# collector down to the supply cross in the middle
+# collector down to the VCC ring
 arm.wire("M1", [(EF_X, EF_Y - 1.25), (EF_X, EF_Y - 2.7)], 0.4)
 arm.stack(EF_X, EF_Y - 2.7, "M1", "M4")
-arm.wire("M4", [(EF_X, EF_Y - 2.7), (0, EF_Y - 2.7), (0, 0)], 0.6)
-# emitter up to TopMetal2, out to the sink west of the rings
+arm.wire("M4", [(EF_X, EF_Y - 2.7), (-VCC_HALF, EF_Y - 2.7)], 0.6)
+# emitter up to TopMetal2, where the output is labelled
 arm.stack(EF_X, EF_Y, "M2", "TM2")
-sink_x = SINK_X
-arm.wire("TM2", [(EF_X, OUT_Y), (sink_x + 3.7, OUT_Y)], 2.0)
-arm.stack(sink_x + 3.7, OUT_Y, "M3", "TM2")
 
-# sink: collector strip on the output, emitter to VSS, base to VMIR
-sink_y = OUT_Y - 1.24
-arm.place(sink, sink_x - 1.85, sink_y)
-arm.wire("M3", [(sink_x + 3.7, OUT_Y), (sink_x, OUT_Y)], 0.4)
-arm.pad("M2", sink_x, OUT_Y, 5.3, 0.29)
-arm.vias("M1", sink_x - 2.65, OUT_Y - 0.145, sink_x + 2.65, OUT_Y + 0.145)
-arm.rect("V2", sink_x - 0.095, OUT_Y - 0.095, sink_x + 0.095, OUT_Y + 0.095)
-arm.pad("M3", sink_x, OUT_Y, 0.4)
-arm.stack(sink_x, sink_y, "M2", "TM1", 0.8)
-arm.wire("TM1", [(sink_x - 0.7, sink_y), (-VSS_RING, sink_y)], OWN_WIDTH)
-tie_x = sink_x - 7.5
-arm.place(tie, tie_x - 0.75, sink_y - 0.75)
-arm.stack(tie_x, sink_y, "M1", "TM1", 1.0)
-arm.wire("M1", [(sink_x, sink_y - 1.25), (sink_x, sink_y - 2.3)], 0.4)
-arm.stack(sink_x, sink_y - 2.3, "M1", "M2")
-arm.wire("M2", [(sink_x, sink_y - 2.3), (-VMIR_RING, sink_y - 2.3)], 0.5)
+# sink, turned upright: collector strip on the west side, base strip on the east side
+arm.place(sink, SINK_X, SINK_Y, 1)
+middle = SINK_Y + 1.85
+collector, base = SINK_X - 1.24, SINK_X + 1.25
+arm.pad("M2", collector, middle, 0.29, 5.3)
+arm.vias("M1", collector - 0.145, middle - 2.65, collector + 0.145, middle + 2.65)
+arm.rect("V2", collector - 0.095, OUT_Y - 0.095, collector + 0.095, OUT_Y + 0.095)
+arm.wire("M3", [(collector, OUT_Y), (EF_X, OUT_Y)], 0.4)
+arm.rect("M2", SINK_X - 0.6, VSS_Y - VSS_STRAP / 2, NECK[0], VSS_Y + VSS_STRAP / 2)
+arm.rect("M2", NECK[0], VSS_Y - NECK_WIDTH / 2, NECK[1], VSS_Y + NECK_WIDTH / 2)
+arm.rect("M2", NECK[1], VSS_Y - VSS_STRAP / 2, 0, VSS_Y + VSS_STRAP / 2)
+arm.wire("M1", [(base, middle + 0.25), (base + 1.0, middle + 0.25)], 0.4)
+arm.stack(base + 1.0, middle + 0.25, "M1", "M3")
+arm.wire("M3", [(base + 1.0, middle + 0.25), (-VMIR_HALF, middle + 0.25)], 0.4)
 
 # CORE
 core = Drawing(layout.create_cell("quad_core"))
@@ -250,15 +252,17 @@ for net, turns in (("INP", 0), ("INN", 2)):
     core.wire("M3", [turn_cw(point, turns) for point in route], 0.5)
     core.label("M3", *turn_cw((H[0] - U[0], H[0]), turns), net)   # 2 H[0] of route, H[0] each way
 
-# supply rings and the supply point in the middle
-core.stack(0, 0, "M4", "TM2")
-core.label("TM2", 0, 0, "VCC")
-half = VMIR_RING
-core.wire("M2", [(-half, -half), (-half, half), (half, half), (half, -half), (-half, -half)], 0.8)
-core.label("M2", -half, 0, "VMIR")
-half = VSS_RING
-core.wire("TM1", [(-half, -half), (-half, half), (half, half), (half, -half), (-half, -half)], VSS_WIDTH)
-core.label("TM1", -half, half, "VSS")
+# VSS point in the middle, over the substrate tie, where the four emitter returns meet.
+# The collectors meet on a Metal4 ring round it, the sink bases on a Metal3 ring inside.
+core.place(tie, -0.75, -0.75)
+core.stack(0, 0, "M1", "TM2", 1.0)
+core.label("TM2", 0, 0, "VSS")
+half = VCC_HALF
+core.wire("M4", [(-half, -half), (-half, half), (half, half), (half, -half), (-half, -half)], 0.6)
+core.label("M4", -half, 0, "VCC")
+half = VMIR_HALF
+core.wire("M3", [(-half, -half), (-half, half), (half, half), (half, -half), (-half, -half)], 0.4)
+core.label("M3", -half, 0, "VMIR")
 
 # base feeds from each PPF output to its follower, drawn here so that each has its own route
 FEEDS = {name: [(-U[4], H[4]), (EF_X, H[4])] for name, rotation in ARMS}
@@ -267,50 +271,22 @@ for turns, (name, rotation) in enumerate(ARMS):
 
 # outputs and the PPF outputs they follow
 for turns, (name, rotation) in enumerate(ARMS):
-    x, y = turn_cw(((sink_x + EF_X) / 2, OUT_Y), turns)
+    x, y = turn_cw((EF_X, EF_Y), turns)
     core.label("TM2", x, y, PORT[name])
     x, y = turn_cw((-U[4], H[4]), turns)
     core.label("M2", x, y, "ppf_" + name, port=False)
 
 # SINK RETURNS
-# Each sink's own TopMetal1 lead is the same. The ring carries all four currents to the VSS
-# label both ways round, so the potential at each joint is the sum over the four sinks.
+# The four Metal2 returns are quarter turns of one strap, so each sink sees the same drop
+# to the VSS point, and the VSS port sits on that point.
 SINK_MA = 1.5
-own = SHEET["TM1"] * (abs(-VSS_RING - sink_x) - 0.5 * VSS_WIDTH) / OWN_WIDTH
-perimeter = 8 * VSS_RING
-per_um = SHEET["TM1"] / VSS_WIDTH
-
-
-def along(point):
-    """Distance along the ring, clockwise from the north-west corner."""
-    x, y = point
-    r = VSS_RING
-    if abs(y - r) < 1e-6:
-        return x + r
-    if abs(x - r) < 1e-6:
-        return 2 * r + (r - y)
-    if abs(y + r) < 1e-6:
-        return 4 * r + (r - x)
-    return 6 * r + (y + r)
-
-
-def ring_mv(at, joint, label):
-    """Potential at 'at' from SINK_MA into 'joint', all of it leaving at 'label'."""
-    a = (along(joint) - along(label)) % perimeter
-    x = (along(at) - along(label)) % perimeter
-    if x <= a:
-        return per_um * x * SINK_MA * (perimeter - a) / perimeter
-    return per_um * (perimeter - x) * SINK_MA * a / perimeter
-
-
-joints = {name: turn_cw((-VSS_RING, sink_y), turns) for turns, (name, rotation) in enumerate(ARMS)}
-label_at = (-VSS_RING, VSS_RING)
-print("VSS return of each sink at %.1f mA, TopMetal1 at %.0f mohm/sq (the kit's nominal):"
-      % (SINK_MA, SHEET["TM1"] * 1e3))
-for name, joint in joints.items():
-    ring = sum(ring_mv(joint, other, label_at) for other in joints.values())
-    print("  sink %s: own lead %.1f mohm (%.2f mV), ring joint %.2f mV above the VSS label, total %.2f mV"
-          % (name, own * 1e3, own * SINK_MA, ring, own * SINK_MA + ring))
+neck = NECK[1] - NECK[0]
+own = SHEET["M2"] * ((abs(SINK_X) - neck) / VSS_STRAP + neck / NECK_WIDTH)
+print("VSS return of each sink at %.1f mA, Metal2 at %.0f mohm/sq (the kit's nominal):"
+      % (SINK_MA, SHEET["M2"] * 1e3))
+for name, rotation in ARMS:
+    print("  sink %s: own strap %.0f mohm, %.2f mV from its emitter to the VSS point" % (name, own * 1e3, own * SINK_MA))
+print("  VSS connection: the port is the VSS point, 0 mV of wiring at %.1f mA" % (4 * SINK_MA))
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
