@@ -124,8 +124,8 @@ the first cut, and worked cases by hand (E1 to E5).
    * - E4
      - The driver sinks are undegenerated copies of QR, so a difference of 1.9 mV in their VSS returns moves a sink by 10 % at -40 C, and the C-only extraction shows no row this.
      - medium
-     - Every sink has the same 3 um TopMetal1 lead to a 14 um TopMetal1 VSS ring, and the layout script prints each return's resistance from its geometry.
-     - ``make layout-report`` (layout of 03c9c8e): each lead 18 mohm, the far joints 0.29 mV above the near ones at 1.5 mA a sink, about 1.5 % of sink current at -40 C. Not one VSS point as planned; open in ``signoff/pending`` (``vss_return``).
+     - Each sink stands beside its follower, and the four emitter returns are quarter turns of one Metal2 strap to one VSS point in the middle, where the VSS port sits. The layout script prints each return's resistance from its geometry.
+     - ``make layout`` on commit f8aed5b: each return 467 mohm, 0.70 mV at 1.5 mA, equal on all four sinks. The first cut's ring left the far joints 0.29 mV above the near ones. The common drop lowers every sink current against QR by about 4 % at -40 C, which no row sees, because the extraction has no resistance. Sink degeneration was not needed for balance and was not added.
    * - crossings
      - The signed-off five corners leave out the crossings of process, supply and temperature, where the first cut's latch at x_rc_hi was found.
      - medium
