@@ -339,6 +339,24 @@ circuit gave the same three samples at tt to six digits, so the draws are fixed 
 Runs are now made from a committed tree, and the figures in README come from the fresh clone
 that CI uses.
 
+With the core drawn, the mismatch row reads -2.40 to +2.18 degrees (ss_hot), against -1.65 to
++1.24 degrees (ss_cold) at commit 75277b6. The standard deviation of the 30 samples is 0.45 to
+0.75 degrees over the five corners, the largest at ss_cold and ss_hot (``signoff run`` of
+``make test`` at commit 9743508). Extraction is not the cause: the same bench on the schematic
+core gives a standard deviation of 0.76 degrees at ss_hot and 0.60 degrees at tt, against 0.74
+and 0.60 extracted (``signoff sim --schematic`` on a copy of commit 9743508 whose nodeset names the
+core's nets as the schematic does). The two netlists list their devices in another order, so
+their samples are not paired. The draws have shifted twice since commit 75277b6 (the helper's
+start-up devices and RS), and R_C went from 125 to 140 ohm, so the rise has not been traced to
+one device yet. The row holds by 0.6 degrees.
+
+The nodeset names the core's nets as the extracted netlist does. On the schematic core ngspice
+stops with a syntax error at the first ``.nodeset`` of a driver HBT's inner node that does
+not exist there (``xdut.xcore.xdriver_i_xqfn.s1``), although it only warns for the missing
+nets. Whole-circuit decks therefore run on the extracted core, and ``signoff sim
+--schematic`` needs a copy of the nodeset with the schematic's names (``xdut.xcore.xppf.ip1``,
+``xdut.xcore.xdriver_i.xqfn.t``).
+
 Drawn core
 ----------
 
