@@ -296,6 +296,9 @@ Over the 0 dBm cycle two devices dip below the card's 0.4 V: the pair's emitter 
 transistor itself at the peak of its collector swing (``xbuffer.xqn``, 0.364 V at tt and
 0.335 V at ss_hot, 1.5 GHz). The ``drive`` bench now names the device at the least Vce over
 the cycle as well as at DC.
+On the drawn core the pair's dip is 0.328 V at ff_hot, 0.364 V at tt and 0.335 V at ss_hot
+(``drive`` in the ``signoff run`` of ``make test`` at commit 9743508), at the edge of the
+range that ``hbt_low_vce.sp`` swept (down to 0.33 V).
 
 We kept these dips because the model stays in forward operation there.
 ``benches/blocks/hbt_low_vce.sp`` forces each device's peak current (6 mA in Nx=8, 3 mA in
