@@ -297,8 +297,11 @@ transistor itself at the peak of its collector swing (``xbuffer.xqn``, 0.364 V a
 0.335 V at ss_hot, 1.5 GHz). The ``drive`` bench now names the device at the least Vce over
 the cycle as well as at DC.
 On the drawn core the pair's dip is 0.328 V at ff_hot, 0.364 V at tt and 0.335 V at ss_hot
-(``drive`` in the ``signoff run`` of ``make test`` at commit 9743508), at the edge of the
-range that ``hbt_low_vce.sp`` swept (down to 0.33 V).
+(``drive`` in the ``signoff run`` of ``make test`` at commit 9743508), just under the 0.33 V
+that ``hbt_low_vce.sp`` swept. The bench now goes down to 0.30 V. At ff_hot the collector
+current stays within 0.01 %, and |h21| at 6 GHz falls smoothly from 49.2 at 0.8 V to 43.2 at
+0.33 V and 42.5 at 0.30 V for the pair, with no knee (``tools/blockrun.tcl`` at ff_hot on the
+tree of commit 1a9f8ab with the longer sweep).
 
 We kept these dips because the model stays in forward operation there.
 ``benches/blocks/hbt_low_vce.sp`` forces each device's peak current (6 mA in Nx=8, 3 mA in

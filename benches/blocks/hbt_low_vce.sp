@@ -1,8 +1,9 @@
 Wakquad HBT at low Vce, pair and sink at the 0 dBm peak
 * Emitter currents forced at the pair's peak (6 mA, Nx=8) and a sink's (3 mA, Nx=6),
 * emitters bypassed for AC. Each collector is taken down through the card's lower Vce
-* bound of 0.4 V to the 0.33 V that the pair reaches at ss_hot, and the collector current and |h21| at 6 GHz at the dip are compared
-* with their values at 0.8 V, where the device is plainly forward-active.
+* bound of 0.4 V to 0.30 V, below the 0.328 V that the pair reaches at ff_hot, and the
+* collector current and |h21| at 6 GHz at the dip are compared with their values at 0.8 V,
+* where the device is plainly forward-active.
 .param vcp=1.0 vcs=1.0
 Vbp bp 0 1.0 ac 1
 XQP cp bp ep 0 npn13G2 Nx=8
@@ -15,7 +16,7 @@ Ies es 0 3m
 Ces es 0 1
 Vcs cs 0 {vcs}
 .control
-foreach vce 0.8 0.38 0.36 0.33
+foreach vce 0.8 0.38 0.36 0.33 0.30
   op
   let vc_p = v(ep) + $vce
   let vc_s = v(es) + $vce
