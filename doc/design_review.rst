@@ -115,7 +115,7 @@ the first cut, and worked cases by hand (E1 to E5).
      - The least Vce over the 0 dBm cycle (0.389 V at ss_cold) was under the card's 0.4 V, and the drive bench did not name the device.
      - low
      - The drive bench names the device at the least Vce over the cycle. The dips are kept, because the model stays forward-active there (design notes, "Vce over the LO cycle").
-     - ``drive``: the pair's sink at 0.389 V (ss_cold) and, with R_C of 140 ohm, the pair at 0.335 V (ss_hot), both at 1.5 GHz. ``hbt_low_vce.sp`` at tt, ss_cold, ss_hot and ff_cold: collector current unchanged within 0.01% and |h21| at 6 GHz down 8 to 16% at 0.33 V of Vce, with no knee.
+     - ``drive``: the pair's sink at 0.389 V (ss_cold) and, with R_C of 140 ohm, the pair at 0.335 V (ss_hot), both at 1.5 GHz. ``hbt_low_vce.sp`` at tt, ss_cold, ss_hot and ff_cold: collector current unchanged within 0.01% and |h21| at 6 GHz down 8 to 16% at 0.33 V of Vce, with no knee. On the drawn core the pair dips to 0.328 V at ff_hot (``signoff run`` of ``make test`` at commit 9743508), and ``hbt_low_vce.sp`` at ff_hot down to 0.30 V shows the same smooth fall, 14 % at 0.30 V.
    * - E2
      - With the core's layout key set, a fault patched into ppf.sp reaches only LVS, so both circuit faults would stop being caught. A longer INP feed moves no row.
      - high
