@@ -142,3 +142,14 @@ What the second cut leaves out
   followers, and the pairs must be formed at the level above.
 * INP and INN carry 26.5 fF against the budget's 10 fF, and the stage-1, 2 and 3 nodes exceed
   their budget, see above.
+
+We kept whole devices for now because of the gain they would cost. Unit arrays of the same
+total area leave the random mismatch that the mismatch row sees unchanged (Pelgrom's area
+law, and the kit's coefficients of 1.5 %um for rppd and 1 %um for cap_cmim), and help only
+against gradients across the core, which no bench models. Interleaving the four phases means
+that every node reaches units spread over its array. In the second cut every wire that passes
+a stage-4 link adds 0.05 to 0.09 fF to each stage-3 node, and the mirror-symmetric redraw
+(commit 6a83ac6, see the design notes) raised the PPF outputs to 2.86 fF and cost 0.12 dB at
+ss_hot. The gain row now holds by 0.86 dB with the bias and input buffer still schematic. The
+arrays wait until those two are drawn and the margin that remains is known, and the items
+stay in ``signoff/pending``.
