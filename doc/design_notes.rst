@@ -352,9 +352,34 @@ With the core drawn, the mismatch row reads -2.40 to +2.18 degrees (ss_hot), aga
 core gives a standard deviation of 0.76 degrees at ss_hot and 0.60 degrees at tt, against 0.74
 and 0.60 extracted (``signoff sim --schematic`` on a copy of commit 9743508 whose nodeset names the
 core's nets as the schematic does). The two netlists list their devices in another order, so
-their samples are not paired. The draws have shifted twice since commit 75277b6 (the helper's
-start-up devices and RS), and R_C went from 125 to 140 ohm, so the rise has not been traced to
-one device yet. The row holds by 0.6 degrees.
+their samples are not paired. The row holds by 0.6 degrees.
+
+The spread comes from the HBTs. The kit's mismatch model scales each npn13G2 instance by an
+area factor drawn with 10 % sigma, whatever its Nx, and that factor moves the junction
+capacitances as well as the saturation current. We reran the 30 samples at ss_hot by hand from
+the deck of the run at commit 9743508, with the mismatch of one group of devices left on at a
+time (the other model sections swapped for their corner sections without mismatch, and
+``mm_ok=0`` on the other HBTs):
+
+==========================================  ===================
+mismatch left on                            standard deviation
+==========================================  ===================
+everything (the run itself)                 0.74 deg
+every HBT                                   0.60 deg
+the four driver followers (Nx=1)            0.45 deg
+the four driver sinks                       0.28 deg
+the HBTs of the bias or the input buffer    0.00 deg
+rppd and cap_cmim                           0.13 deg
+the MOS devices                             0.00 deg
+==========================================  ===================
+
+A follower's area moves its input capacitance at its PPF output, the most sensitive node of
+the filter. The same split on the deck of commit 75277b6 at ss_cold gave 0.71 deg for every HBT
+and 0.18 deg for the passives, while its whole run gave 0.47 deg. The figure of 30 samples
+therefore moves by about a quarter with the way the draws fall on the four followers, and
+the rise since commit 75277b6 is mostly that, not a change in the circuit. Two followers in
+parallel would halve the variance of each follower's area, at twice its capacitance on the PPF
+output.
 
 The nodeset names the core's nets as the extracted netlist does. On the schematic core ngspice
 stops with a syntax error at the first ``.nodeset`` of a driver HBT's inner node that does
