@@ -376,7 +376,7 @@ the MOS devices                             0.00 deg
 A follower's area moves its input capacitance at its PPF output, the most sensitive node of
 the filter. The same split on the deck of commit 75277b6 at ss_cold gave 0.71 deg for every HBT
 and 0.18 deg for the passives, while its whole run gave 0.47 deg. The figure of 30 samples
-therefore moves by about a quarter with the way the draws fall on the four followers, and
+therefore moves by about a third with the way the draws fall on the four followers, and
 the rise since commit 75277b6 is mostly that, not a change in the circuit. Two followers in
 parallel would halve the variance of each follower's area, at twice its capacitance on the PPF
 output.
