@@ -222,8 +222,8 @@ arm.stack(EF_X, H[4], "M1", "M2")
 arm.wire("M1", [(EF_X, EF_Y - 1.25), (EF_X, EF_Y - 2.7)], 0.4)
 arm.stack(EF_X, EF_Y - 2.7, "M1", "M4")
 arm.wire("M4", [(EF_X, EF_Y - 2.7), (-VCC_HALF, EF_Y - 2.7)], 0.6)
-# emitter up to TopMetal2, where the output is labelled
-arm.stack(EF_X, EF_Y, "M2", "TM2")
+# emitter up to TopMetal1, where its output route starts
+arm.stack(EF_X, EF_Y, "M2", "TM1")
 
 # sink, turned upright: collector strip on the west side, base strip on the east side
 arm.place(sink, SINK_X, SINK_Y, 1)
@@ -269,12 +269,35 @@ FEEDS = {name: [(-U[4], H[4]), (EF_X, H[4])] for name, rotation in ARMS}
 for turns, (name, rotation) in enumerate(ARMS):
     core.wire("M2", [turn_cw(point, turns) for point in FEEDS[name]], 0.3)
 
-# outputs and the PPF outputs they follow
 for turns, (name, rotation) in enumerate(ARMS):
-    x, y = turn_cw((EF_X, EF_Y), turns)
-    core.label("TM2", x, y, PORT[name])
     x, y = turn_cw((-U[4], H[4]), turns)
     core.label("M2", x, y, "ppf_" + name, port=False)
+
+# OUTPUT PAIRS
+# IP and IN leave the west side together, QP and QN the north side, and the Q routes are the
+# I routes turned a quarter. IN and QN cross the middle between the VSS point and a follower,
+# where TopMetal2 has no room: IN on TopMetal1 and QN below it on Metal5.
+EDGE = H[0] + 1.0
+PAIR = {
+    "ip": [("TM2", [(EF_X, EF_Y), (-11.7, EF_Y), (-11.7, EF_Y + 6.0), (-EDGE, EF_Y + 6.0)])],
+    "in": [("TM1", [(-EF_X, -EF_Y), (-3.45, -EF_Y), (-3.45, -0.45), (-8.5, -0.45)]),
+           ("TM2", [(-8.5, -0.45), (-15.7, -0.45), (-15.7, EF_Y + 2.0), (-EDGE, EF_Y + 2.0)])],
+}
+PAIR["qp"] = [(layer, [turn_cw(point) for point in points]) for layer, points in PAIR["ip"]]
+crossing = [turn_cw(point) for point in PAIR["in"][0][1]]
+PAIR["qn"] = [("M5", crossing[:3]), ("TM1", crossing[2:])] + \
+    [(layer, [turn_cw(point) for point in points]) for layer, points in PAIR["in"][1:]]
+WIDTH = {"M5": 0.5, "TM1": 1.64, "TM2": 2.0}
+
+for name, route in PAIR.items():
+    for layer, points in route:
+        core.wire(layer, points, WIDTH[layer])
+    for (lower, points), (upper, _) in zip(route, route[1:]):
+        core.stack(*points[-1], lower, upper)
+    if route[0][0] == "TM2":
+        core.stack(*route[0][1][0], "TM1", "TM2")
+    x, y = route[-1][1][-1]
+    core.label("TM2", x, y, PORT[name])
 
 # SINK RETURNS
 # The four Metal2 returns are quarter turns of one strap, so each sink sees the same drop
