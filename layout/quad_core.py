@@ -280,8 +280,8 @@ for turns, (name, rotation) in enumerate(ARMS):
 EDGE = H[0] + 1.0
 PAIR = {
     "ip": [("TM2", [(EF_X, EF_Y), (-11.7, EF_Y), (-11.7, EF_Y + 6.0), (-EDGE, EF_Y + 6.0)])],
-    "in": [("TM1", [(-EF_X, -EF_Y), (-3.45, -EF_Y), (-3.45, -0.45), (-8.5, -0.45)]),
-           ("TM2", [(-8.5, -0.45), (-15.7, -0.45), (-15.7, EF_Y + 2.0), (-EDGE, EF_Y + 2.0)])],
+    "in": [("TM1", [(-EF_X, -EF_Y), (-3.45, -EF_Y), (-3.45, -0.45), (-5.0, -0.45)]),
+           ("TM2", [(-5.0, -0.45), (-15.7, -0.45), (-15.7, EF_Y + 2.0), (-EDGE, EF_Y + 2.0)])],
 }
 PAIR["qp"] = [(layer, [turn_cw(point) for point in points]) for layer, points in PAIR["ip"]]
 crossing = [turn_cw(point) for point in PAIR["in"][0][1]]
