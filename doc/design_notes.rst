@@ -415,3 +415,38 @@ Drawn core
 * The planted feed fault at about 65 um of Metal2 added 3.9 fF to one PPF output and 0.47 dB
   of imbalance at tt, under the row's 0.5 dB (``make tt`` on a patched copy of commit
   f8aed5b). The loop now runs about 90 um, which adds 5.6 fF and 0.66 dB.
+* Before drawing unit arrays for the third cut we measured what their links would cost. In a
+  common-centroid pattern of the four phases the units of a phase lie on both sides of the
+  array's centre, so every node of the stage must reach across it. On the tree of commit
+  d89ad2c we added a dead-end Metal2 stub to each net of one group in a scratch copy of the
+  script (``make layout-report`` and ``sparam`` at ss_hot):
+
+  ================================  ===============  ==================
+  stub                              largest net, fF  gain at ss_hot, dB
+  ================================  ===============  ==================
+  none (second cut)                 2.22 (output)    -3.145
+  6 um on each PPF output           2.56 (output)    -3.231
+  20 um on each PPF output          3.64 (output)    -3.508
+  36 um on each stage-3 node        7.78 (stage 3)   -3.395
+  ================================  ===============  ==================
+
+  Metal2 adds about 0.07 fF per um on these nets. Even the 6 um stub breaks the outputs'
+  2.5 fF budget, and in a 2 x 4 pattern (ABCD over DCBA) with C4 halves about 2.2 um on a
+  side the outer phases' units lie three pitches apart, more than 8 um, while the inner
+  phases' lie one pitch apart, which breaks the 0.3 fF spread as well. Between opposite arms
+  of the present ring the links would be 20 um at stage 4 and 36 um at stage 3, which together
+  fail the gain row's -3.5 dB gate for this cut. We left the devices whole and drew only the
+  crossing of the outputs.
+* The first drawing of the output pairs ran IN and IP west at 3.55 and 7.55 um. It passed DRC
+  and LVS, but the stage-1 spread rose to 0.35 fF (ip1 10.74 against in1 10.39 fF), because
+  IN's TopMetal2 ran 2.9 um beside the qn arm's C1 plate and QN's beside ip's, 0.23 fF each
+  (``make layout-report`` on the uncommitted tree before commit 327b6d0, gain -3.267 dB at
+  ss_hot). With both pairs 2 um further out the spread is 0.20 fF (commit 327b6d0).
+* At commit 327b6d0 IN and QN stayed on TopMetal1 for 5 um past the crossing, beside the qn
+  and ip hubs and C4 plates, which gave 0.14 fF between IN and ppf_qn and between QN and
+  ppf_ip. Climbing to TopMetal2 1.5 um past the crossing cut that to 0.05 fF, the stage-3
+  nodes of ip and qp from 5.19 and 5.23 to 5.14 and 5.19 fF, and the gain at ss_hot went from
+  -3.267 to -3.260 dB (commit c4cd5f6). The pairs cost 0.115 dB against the second cut, 0.04
+  dB in the PPF and 0.07 dB in the followers, which now drive 9.6 to 12.4 fF of route.
+* On the third cut the planted feed fault adds 5.8 fF to ppf_ip and 0.66 dB of imbalance at tt
+  (``make tt`` on a patched copy of commit c4cd5f6).
