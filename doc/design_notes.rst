@@ -435,7 +435,7 @@ Drawn core
   side the outer phases' units lie three pitches apart, more than 8 um, while the inner
   phases' lie one pitch apart, which breaks the 0.3 fF spread as well. Between opposite arms
   of the present ring the links would be 20 um at stage 4 and 36 um at stage 3, which together
-  fail the gain row's -3.5 dB gate for this cut. We left the devices whole and drew only the
+  would cost about 0.6 dB at ss_hot. We left the devices whole and drew only the
   crossing of the outputs.
 * The first drawing of the output pairs ran IN and IP west at 3.55 and 7.55 um. It passed DRC
   and LVS, but the stage-1 spread rose to 0.35 fF (ip1 10.74 against in1 10.39 fF), because
@@ -450,3 +450,15 @@ Drawn core
   dB in the PPF and 0.07 dB in the followers, which now drive 9.6 to 12.4 fF of route.
 * On the third cut the planted feed fault adds 5.8 fF to ppf_ip and 0.66 dB of imbalance at tt
   (``make tt`` on a patched copy of commit c4cd5f6).
+* The mismatch row on the third cut reads -2.82 to +2.31 deg at ss_cold, against -2.40 to
+  +2.18 deg at ss_hot on the second cut (``signoff run signoff/wakquad.toml`` at commit
+  b0524b9, and ``signoff sim ... mismatch --samples 30`` at commit d89ad2c). The netlists list
+  their devices in the same order, so the samples are paired, and most move by under 0.1 deg.
+  At ss_cold samples 5, 17, 18, 19 and 28 never start, on both cuts, with VMIR under 1 mV,
+  about 0.2 mA of supply current and outputs of about 2 uV. Their phase error is noise, and
+  single couplings under 0.1 fF move it by up to 1.7 deg, so the row's figure at ss_cold
+  depends on them. Without those five the standard deviation at ss_cold is 0.84 deg against
+  0.79 deg, and that rise comes from the followers' load. At ss_hot, where every sample starts, it is 0.80 deg against 0.75 deg,
+  and the second cut with the routes' wiring (9.6 to 12.3 fF) added to the bench's 150 fF
+  loads gives 0.80 deg as well (a scratch copy of ``benches/dut.inc``). The load alone thus
+  explains the rise, and ending the routes 20 um from the middle gives 0.77 deg.

@@ -269,6 +269,7 @@ FEEDS = {name: [(-U[4], H[4]), (EF_X, H[4])] for name, rotation in ARMS}
 for turns, (name, rotation) in enumerate(ARMS):
     core.wire("M2", [turn_cw(point, turns) for point in FEEDS[name]], 0.3)
 
+# PPF output labels
 for turns, (name, rotation) in enumerate(ARMS):
     x, y = turn_cw((-U[4], H[4]), turns)
     core.label("M2", x, y, "ppf_" + name, port=False)
@@ -276,7 +277,7 @@ for turns, (name, rotation) in enumerate(ARMS):
 # OUTPUT PAIRS
 # IP and IN leave the west side together, QP and QN the north side, and the Q routes are the
 # I routes turned a quarter. IN and QN cross the middle between the VSS point and a follower,
-# where TopMetal2 has no room: IN on TopMetal1 and QN below it on Metal5.
+# where TopMetal2 has no room, so IN crosses on TopMetal1 and QN under it on Metal5.
 EDGE = H[0] + 1.0
 PAIR = {
     "ip": [("TM2", [(EF_X, EF_Y), (-11.7, EF_Y), (-11.7, EF_Y + 6.0), (-EDGE, EF_Y + 6.0)])],
