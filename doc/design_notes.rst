@@ -430,13 +430,12 @@ Drawn core
   36 um on each stage-3 node        7.78 (stage 3)   -3.395
   ================================  ===============  ==================
 
-  Metal2 adds about 0.07 fF per um on these nets. Even the 6 um stub breaks the outputs'
-  2.5 fF budget, and in a 2 x 4 pattern (ABCD over DCBA) with C4 halves about 2.2 um on a
-  side the outer phases' units lie three pitches apart, more than 8 um, while the inner
-  phases' lie one pitch apart, which breaks the 0.3 fF spread as well. Between opposite arms
-  of the present ring the links would be 20 um at stage 4 and 36 um at stage 3, which together
-  would cost about 0.6 dB at ss_hot. We left the devices whole and drew only the
-  crossing of the outputs.
+  Metal2 adds about 0.07 fF per um on these nets. Even the 6 um stub breaks the outputs' 2.5 fF
+  budget, and in a 2 x 4 pattern (ABCD over DCBA) with C4 halves about 2.2 um on a side the outer
+  phases' units lie three pitches apart, more than 8 um, while the inner phases' lie one pitch
+  apart, which breaks the 0.3 fF spread as well. Between opposite arms of the present ring the
+  links would be 20 um at stage 4 and 36 um at stage 3, which together would cost about 0.6 dB at
+  ss_hot. We left the devices whole and drew only the crossing of the outputs.
 * The first drawing of the output pairs ran IN and IP west at 3.55 and 7.55 um. It passed DRC
   and LVS, but the stage-1 spread rose to 0.35 fF (ip1 10.74 against in1 10.39 fF), because
   IN's TopMetal2 ran 2.9 um beside the qn arm's C1 plate and QN's beside ip's, 0.23 fF each
@@ -458,7 +457,8 @@ Drawn core
   about 0.2 mA of supply current and outputs of about 2 uV. Their phase error is noise, and
   single couplings under 0.1 fF move it by up to 1.7 deg, so the row's figure at ss_cold
   depends on them. Without those five the standard deviation at ss_cold is 0.84 deg against
-  0.79 deg, and that rise comes from the followers' load. At ss_hot, where every sample starts, it is 0.80 deg against 0.75 deg,
-  and the second cut with the routes' wiring (9.6 to 12.3 fF) added to the bench's 150 fF
-  loads gives 0.80 deg as well (a scratch copy of ``benches/dut.inc``). The load alone thus
-  explains the rise, and ending the routes 20 um from the middle gives 0.77 deg.
+  0.79 deg, and that rise comes from the followers' load. At ss_hot, where every sample
+  starts, it is 0.80 deg against 0.75 deg, and the second cut with the routes' wiring (9.6 to
+  12.3 fF) added to the bench's 150 fF loads gives 0.80 deg as well (a scratch copy of
+  ``benches/dut.inc``). The load alone thus explains the rise, and ending the routes 20 um
+  from the middle gives 0.77 deg.

@@ -129,12 +129,12 @@ second cut (f8aed5b)                                  -3.145    0.0081 dB  0.63 
 third cut, outputs paired at the edges (c4cd5f6)      -3.260    0.0106 dB  0.63 deg
 ====================================================  ========  =========  ===========
 
-The gain row (at least -4 dB) holds by 0.74 dB. The pairs cost 0.115 dB against the second
-cut, 0.04 dB of it in the PPF and 0.07 dB in the followers, which now drive their routes
-ahead of the bench's 150 fF. In the second cut the bench's load sat right at the followers,
-and the level above would have had to add such routes itself. At tt (``make tt`` on commit c4cd5f6) the gain is -2.37 dB, the
-imbalance 0.0114 dB and the phase error 0.645 deg, and every row is met but the stretch goal
-for P1dB (2.31 dBm against 3 dBm), as with the earlier cuts.
+The gain row (at least -4 dB) holds by 0.74 dB. The pairs cost 0.115 dB against the second cut,
+0.04 dB of it in the PPF and 0.07 dB in the followers, which now drive their routes ahead of the
+bench's 150 fF. In the second cut the bench's load sat right at the followers, and the level
+above would have had to add such routes itself. At tt (``make tt`` on commit c4cd5f6) the gain
+is -2.37 dB, the imbalance 0.0114 dB and the phase error 0.645 deg, and every row is met but the
+stretch goal for P1dB (2.31 dBm against 3 dBm), as with the earlier cuts.
 
 The core's own row (``signoff/quad_core.toml``, bench ``benches/quad_core_ac.sp``) drives INP
 and INN from 10 ohm through the PPF's 6 pF input coupling and 4.6 kohm bias resistors, biases
@@ -174,12 +174,12 @@ What the third cut leaves out
 * INP and INN carry 26.8 fF against the budget's 10 fF, and the stage-1, 2 and 3 nodes exceed
   their budget, see above.
 
-We measured what interleaved arrays would cost before drawing them (see the design notes).
-In a common-centroid pattern the units of a phase lie on both sides of the array's centre,
-so every node of the stage must reach across it. Each um of Metal2 on a PPF output adds
-about 0.07 fF, and the outputs have 0.15 fF left under their 2.5 fF limit. On the second cut
-a dead-end stub of 6 um on each output already took them to 2.56 fF, and 20 um, the straight
-distance between the output hubs of opposite arms, gave 3.64 fF and -3.51 dB at ss_hot. Interleaving stage 4 needs a
-new floorplan in which the output nets lose more than they gain, and that is not drawn yet.
-The mismatch that the mismatch row sees is set by each device's area, which the arrays would
-not change, so only gradients across the core are at stake.
+We measured what interleaved arrays would cost before drawing them (see the design notes). In a
+common-centroid pattern the units of a phase lie on both sides of the array's centre, so every
+node of the stage must reach across it. Each um of Metal2 on a PPF output adds about 0.07 fF,
+and the outputs have 0.15 fF left under their 2.5 fF limit. On the second cut a dead-end stub of
+6 um on each output already took them to 2.56 fF, and 20 um, the straight distance between the
+output hubs of opposite arms, gave 3.64 fF and -3.51 dB at ss_hot. Interleaving stage 4 needs a
+new floorplan in which the output nets lose more than they gain, and that is not drawn yet. The
+mismatch that the mismatch row sees is set by each device's area, which the arrays would not
+change, so only gradients across the core are at stake.
