@@ -6,7 +6,7 @@ Vcc vcc 0 {vdd}
 Vlo lop_s lon_s dc 0 ac 1
 Rlo_p lop_s lop 50
 Rlo_n lon_s lon 50
-.save v(ip) v(in) v(qp) v(qn)
+.save v(ip) v(in) v(qp) v(qn) i(vcc) v(xdut.vmir)
 
 .control
 * nodeset at the corner's temperature
@@ -14,6 +14,10 @@ alterparam tnode = $temp
 reset
 set wr_singlescale
 set wr_vecnames
+op
+let idd = i(vcc)
+let vmir = v(xdut.vmir)
+wrdata mismatch_op.dat idd vmir
 ac lin 1 3g 3g
 wrdata mismatch_ac.dat v(ip) v(in) v(qp) v(qn)
 .endc

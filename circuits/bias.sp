@@ -64,9 +64,15 @@ XMPE gated lowsupply limited VCC sg13_hv_pmos w=80u l=0.5u ng=8 ; after MPL, so 
 XMDET lowsupply x VCC VCC sg13_hv_pmos w=10u l=0.5u ng=1 ; M3 / 20
 XMCAS lowsupply VCC cdet VSS sg13_hv_nmos w=1u l=1u ng=1 ; takes half of QDET's current
 XMCLAMP VCC VCC cdet VSS sg13_hv_nmos w=1u l=1u ng=1 ; the other half, and keeps QDET out of saturation
-XQDET cdet sense VSS VSS npn13G2 Nx=1
-XQSENSE sense sense VSS VSS npn13G2 Nx=1
-XRDET VCC sense VSS rppd w=0.5u l=137.5u b=0 ; 71.5 kohm, 6.56 R_L: MPE turns on near Vbe + 0.7 V
+XQDET cdet sense edet VSS npn13G2 Nx=1
+XQSENSE sense sense esense VSS npn13G2 Nx=1
+XRDET VCC sense VSS rppd w=0.5u l=118.3u b=0 ; RDET + RE = 71.5 kohm, 6.56 R_L: MPE turns on near Vbe + 0.7 V
+
+* The kit draws each HBT's area with 10 % sigma whatever its size, which moved the release
+* by 0.7 V x 14 % and left the helper off at 1.71 V in 5 of 30 samples at ss_cold. About
+* 100 mV across each emitter resistor cuts the mirror's error to a few percent.
+XREDET edet VSS VSS rppd w=0.5u l=19.2u b=0 ; 10 kohm
+XRESENSE esense VSS VSS rppd w=0.5u l=19.2u b=0
 
 * MR sees the core through 25 kohm and its own gate capacitance, so that the core's
 * overshoot at turn-on does not reach the sinks

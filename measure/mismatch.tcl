@@ -3,7 +3,19 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here wak.tcl]
 
-set table [wak::read_table [file join [lindex $argv 0] mismatch_ac.dat]]
+set folder [lindex $argv 0]
+
+# A sample whose bias did not start has outputs of a few uV, and its phase is noise
+set alive_ma 15.0
+set op [wak::read_table [file join $folder mismatch_op.dat]]
+set idd_ma [expr {-1000.0 * [lindex [wak::column $op idd] 0]}]
+set vmir [lindex [wak::column $op vmir] 0]
+if {$idd_ma < $alive_ma} {
+    puts stderr [format "mismatch: the sample is dead, %.3g mA of supply current (at least %g) and VMIR at %.3g V" $idd_ma $alive_ma $vmir]
+    exit 1
+}
+
+set table [wak::read_table [file join $folder mismatch_ac.dat]]
 proc phasor {table plus minus} {
     list [expr {[lindex [wak::column $table v($plus)] 0] - [lindex [wak::column $table v($minus)] 0]}] \
         [expr {[lindex [wak::column $table v($plus).im] 0] - [lindex [wak::column $table v($minus).im] 0]}]
