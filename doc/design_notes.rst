@@ -225,7 +225,7 @@ before simulating, because the nodeset names the core's nets as the extracted ne
 and these decks still read the schematic core. ``tools/blockrun.tcl -extracted`` now gives
 them the extracted core, as the crossings and the rows have it.
 
-.. list-table:: Supply sweep and forced states on the extracted core, commit ef3a22c
+.. list-table:: Supply sweep and forced states on the extracted core, commit cd28e11
    :header-rows: 1
 
    * - corner
@@ -238,34 +238,36 @@ them the extracted core, as the crossings and the rows have it.
      - 1.484 V
      - 1.512 V
      - 0.08 %
-     - 0.0005 %
+     - 0.0007 %
      - 521 ns
    * - ss_cold
      - 1.590 V
-     - 1.615 V
+     - 1.614 V
      - 0.10 %
-     - 0.00003 %
-     - 964 ns
+     - 0.0003 %
+     - 962 ns
    * - ss_hot
-     - 1.442 and 1.485 V
+     - 1.442 V
      - 1.492 V
      - 0.09 %
-     - 0.0002 %
+     - 0.0003 %
      - 792 ns
    * - ff_cold
      - 1.544 V
-     - 1.557 V
+     - 1.558 V
      - 0.07 %
-     - 0.0010 %
-     - 484 ns
+     - 0.0007 %
+     - 483 ns
    * - ff_hot
      - 1.393 V
-     - 1.416 V
+     - 1.417 V
      - 0.07 %
      - 0.0006 %
-     - 350 ns
+     - 349 ns
 
 Every snap lies below 1.71 V, and every forced start ends within 5 % of the live op point.
+The first run, at commit ef3a22c before the detector's emitter resistors, gave the same
+figures within 2 mV and 3 ns, with a second small snap up at ss_hot (2 mA at 1.485 V).
 The slowest return is from the dead base line, where the sinks wait for the reference.
 
 Gain margin
@@ -352,7 +354,8 @@ With the core drawn, the mismatch row reads -2.40 to +2.18 degrees (ss_hot), aga
 core gives a standard deviation of 0.76 degrees at ss_hot and 0.60 degrees at tt, against 0.74
 and 0.60 extracted (``signoff sim --schematic`` on a copy of commit 9743508 whose nodeset names the
 core's nets as the schematic does). The two netlists list their devices in another order, so
-their samples are not paired. The row holds by 0.6 degrees.
+their samples are not paired. The ss_cold figure of that run holds five dead samples (see
+below).
 
 The spread comes from the HBTs. The kit's mismatch model scales each npn13G2 instance by an
 area factor drawn with 10 % sigma, whatever its Nx, and that factor moves the junction
@@ -380,6 +383,26 @@ therefore moves by about a third with the way the draws fall on the four followe
 the rise since commit 75277b6 is mostly that, not a change in the circuit. Two followers in
 parallel would halve the variance of each follower's area, at twice its capacitance on the PPF
 output.
+
+In the run at commit 9743508, 5 of the 30 samples at ss_cold (5, 17, 18, 19 and 28) had a live
+reference (VBG at 1.068 V) but a dead base line, with VMIR under 1 mV, 0.19 mA of supply
+current and outputs of a few uV. The mismatch bench read their phase from that noise, and the
+row took it as a figure. A 100 ns ramp of sample 17 ends in the same state, so it is the
+circuit's and not the op point's. The supply detector that releases the helper compares
+(VCC - Vbe) / RDET, mirrored by QSENSE and QDET, with a twentieth of the reference current, so
+the release lies at Vbe + 0.7 V (1.59 V at ss_cold). The kit's area draw on each of the two
+HBTs moves the mirror's ratio by 14 % sigma and the release by about 0.1 V sigma, past 1.71 V
+in about one sample in six at ss_cold. With those two HBTs drawn without mismatch
+(``mm_ok=0``) sample 17 comes alive at 21.2 mA.
+
+* Each of QSENSE and QDET now has a 10 kohm emitter resistor, with RDET shortened so that RDET
+  plus RE stays at 71.5 kohm and the release does not move. The 100 mV across each resistor
+  sets the ratio instead of the areas, which leaves about 2 % sigma of ratio and 15 mV of
+  release. Every one of 30 samples at ss_cold and at ss_hot starts, the least at 19.0 mA
+  (``signoff sim`` of ``mismatch`` at commit cd28e11), and the power-up rows at the five
+  corners moved by under 0.1 % (``powerup`` and ``powerup_slow``, same commit).
+* The mismatch bench now writes its op point, and a sample under 15 mA of supply current (the
+  test of a live reference in ``powerup_alive``) fails with no figure.
 
 The nodeset names the core's nets as the extracted netlist does. On the schematic core ngspice
 stops with a syntax error at the first ``.nodeset`` of a driver HBT's inner node that does
