@@ -136,6 +136,11 @@ the first cut, and worked cases by hand (E1 to E5).
      - medium
      - ``benches/passives_mismatch.sp`` holds two stage-1 rppd and two stage-1 cap_cmim and prints their difference under signoff's mismatch sampling.
      - 30 samples at tt and ss_cold (``signoff sim`` on commit 7bc8b6e): sigma of the resistor difference 0.84 % against 0.82 % from the kit's coefficients, and of the capacitor difference 0.114 % against 0.109 %. No coefficients are typed in.
+   * - mismatch start-up
+     - Found in the mismatch runs with the core drawn: 5 of 30 samples at ss_cold had a live reference but a dead base line (0.19 mA of supply current), and the mismatch bench read their phase from noise, so the row passed on them.
+     - high
+     - Emitter resistors of 10 kohm in the supply detector's mirror (QSENSE, QDET), whose area draws moved the helper's release past 1.71 V. The mismatch bench writes its op point and fails a sample under 15 mA.
+     - ``signoff sim`` of ``mismatch`` at ss_cold and ss_hot, 30 samples each (commit cd28e11): every sample starts, the least at 19.0 mA. A 100 ns ramp of the dead sample 17 of commit 9743508 ended dead as well, and came alive at 21.2 mA with the two detector HBTs drawn without mismatch. Supply sweep and forced states unchanged (commit cd28e11).
    * - core
      - The rows judged the PPF and drivers as schematics with estimated wire loads.
      - high
