@@ -92,3 +92,17 @@ proc supply_snaps {supply current window step} {
     }
     return $found
 }
+
+# The peaks of a ramp over its final values and its distance from the live op point, each
+# figure's name led by PREFIX
+proc report_ramp {op table prefix} {
+    set supply [supply_current $table]
+    set vmir [wak::column $table v(xdut.vmir)]
+    wak::report ${prefix}idd_peak_pct [expr {100.0 * [peak_over_final $supply] / [lindex $supply end]}]
+    wak::report ${prefix}vmir_peak_mv [expr {1000.0 * [peak_over_final $vmir]}]
+
+    lassign [live_error $op $table] error idd live_idd
+    wak::report ${prefix}live_error_pct $error
+    wak::report ${prefix}idd_final_ma [expr {1000.0 * $idd}]
+    wak::report ${prefix}idd_live_ma [expr {1000.0 * $live_idd}]
+}

@@ -21,11 +21,4 @@ wak::report settle_ns [expr {1e9 * [wak::settle $times $supply $ramp_end 0.01]}]
 lassign [largest_ripple $fast {ip in qp qn xdut.vmir xdut.vb_pair} $ripple_from] ripple
 wak::report idle_ripple_mv [expr {1000.0 * $ripple}]
 
-set vmir [wak::column $fast v(xdut.vmir)]
-wak::report idd_peak_pct [expr {100.0 * [peak_over_final $supply] / [lindex $supply end]}]
-wak::report vmir_peak_mv [expr {1000.0 * [peak_over_final $vmir]}]
-
-lassign [live_error $op $fast] error idd live_idd
-wak::report live_error_pct $error
-wak::report idd_final_ma [expr {1000.0 * $idd}]
-wak::report idd_live_ma [expr {1000.0 * $live_idd}]
+report_ramp $op $fast ""
