@@ -404,6 +404,13 @@ in about one sample in six at ss_cold. With those two HBTs drawn without mismatc
 * The mismatch bench now writes its op point, and a sample under 15 mA of supply current (the
   test of a live reference in ``powerup_alive``) fails with no figure.
 
+With the fix and the third cut of the core, every one of the 150 samples is live, and the row
+reads -2.63 to +2.24 degrees at ss_hot, 0.37 degrees inside its limit. The standard deviation
+is 0.51 to 0.80 degrees over the five corners (``signoff run`` of ``make test`` at commit
+ca8d6a4). The third cut's output pairs add 10 to 12 fF of route to each follower, which alone
+raises the standard deviation at ss_hot from 0.75 to 0.80 degrees (the same wiring as plain
+load on the second cut's bench).
+
 The nodeset names the core's nets as the extracted netlist does. On the schematic core ngspice
 stops with a syntax error at the first ``.nodeset`` of a driver HBT's inner node that does
 not exist there (``xdut.xcore.xdriver_i_xqfn.s1``), although it only warns for the missing

@@ -100,17 +100,17 @@ the first cut, and worked cases by hand (E1 to E5).
      - The idle ripple was taken on the differential outputs, where a bias-loop oscillation cancels, and over four periods of the core loop's crossing. The loop margins came from scratch decks that fell back to a transient op point.
      - high
      - Ripple on each single-ended output, VMIR and VB_PAIR over a dozen periods. ``loopgain_core`` and ``loopgain_helper`` break each loop with a 0 V source and a current probe inside the whole-circuit deck with its nodeset, and fail unless x, vbg, c and VMIR lie within 1 mV of the end of the 100 ns ramp. Rows hold each phase margin at 45 degrees. The planted fault ``bias_no_cc`` leaves CC out.
-     - Loop gain at the five corners (commit 4137bf6): core 77.5 to 80.0 degrees, helper 67.0 to 86.8 degrees, gain margin 12.8 dB or more, op point within 0.0003 mV of the ramp's end. Ripple 2.9e-5 mV at worst (ss_cold, ``powerup`` at commit ef3a22c). The faults check of the ``signoff run`` of ``make test`` at commit 9743508 catches ``bias_no_cc`` on the core loop's phase margin (6.7 to 18.1 degrees).
+     - Loop gain at the five corners (commit 4137bf6): core 77.5 to 80.0 degrees, helper 67.0 to 86.8 degrees, gain margin 12.8 dB or more, op point within 0.0003 mV of the ramp's end. Ripple 2.9e-5 mV at worst (ss_cold, ``powerup`` at commit ef3a22c). The faults check of the ``signoff run`` of ``make test`` at commit ca8d6a4 catches ``bias_no_cc`` on the core loop's phase margin (6.7 to 18.1 degrees).
    * - D3, E1
      - The gain row held by only 0.46 dB at ss_hot (-3.54 dB) on the schematic, and the drawn core is budgeted to cost up to 0.35 dB.
      - high
      - R_C from 125 to 140 ohm by width, so that its length and the bias's tracking stay. Follower current was not raised (the supply is near its limit and it buys about 0.13 dB), and R_deg and the tap were left alone to keep the zero-crossing and P1dB margins.
-     - ``sparam`` at the five corners (commit 81d25eb): worst gain -2.75 dB at ss_hot, 1.25 dB of margin. ``p1db``: 2.15 dBm at ss_cold, 2.39 dBm at tt. ``drive``: zero-crossing error 2.22 degrees at tt, largest Vce 1.30 V. Forward Vbc of the pair at the 0 dBm peak 0.50 V at tt, inside 0.55 V. On the extracted core (``signoff run`` of ``make test`` at commit 9743508) the worst gain is -3.145 dB at ss_hot, 0.86 dB of margin.
+     - ``sparam`` at the five corners (commit 81d25eb): worst gain -2.75 dB at ss_hot, 1.25 dB of margin. ``p1db``: 2.15 dBm at ss_cold, 2.39 dBm at tt. ``drive``: zero-crossing error 2.22 degrees at tt, largest Vce 1.30 V. Forward Vbc of the pair at the 0 dBm peak 0.50 V at tt, inside 0.55 V. On the extracted core (``signoff run`` of ``make test`` at commit ca8d6a4, third cut) the worst gain is -3.26 dB at ss_hot, 0.74 dB of margin.
    * - D4
      - Every bench at ss_cold and 30 of 150 mismatch samples took ngspice's transient op point.
      - medium
      - The nodeset is interpolated in supply and temperature between the live states at the four outer corners, and every bench sets it to its corner's temperature.
-     - ``sparam`` and ``drive`` at tt and ss_cold and ``mismatch`` with 30 samples at the five corners (commit 75277b6): no fallback in any run, gain moved by 0.002 dB at ss_cold, mismatch row unchanged (-1.65 to +1.24 degrees at ss_cold). In the ``signoff run`` of ``make test`` at commit 9743508 no run took the transient fallback. Newton needed gmin stepping at the op point of six of the 150 mismatch samples (four at ss_cold, two at ss_hot), and at the 0 V start of the supply ramp in the loop-gain and power-up benches, and every one completed.
+     - ``sparam`` and ``drive`` at tt and ss_cold and ``mismatch`` with 30 samples at the five corners (commit 75277b6): no fallback in any run, gain moved by 0.002 dB at ss_cold, mismatch row unchanged (-1.65 to +1.24 degrees at ss_cold). In the ``signoff run`` of ``make test`` at commit ca8d6a4 no run took the transient fallback. Newton needed gmin stepping at the op point of one of the 150 mismatch samples and at the 0 V start of the supply ramp in the loop-gain and power-up benches, and every one completed. At commit 9743508 four of the six samples that needed it had found the dead state of the mismatch start-up row below.
    * - D5
      - The least Vce over the 0 dBm cycle (0.389 V at ss_cold) was under the card's 0.4 V, and the drive bench did not name the device.
      - low
@@ -120,7 +120,7 @@ the first cut, and worked cases by hand (E1 to E5).
      - With the core's layout key set, a fault patched into ppf.sp reaches only LVS, so both circuit faults would stop being caught. A longer INP feed moves no row.
      - high
      - The PPF faults are gone. ``wiring_q_swapped`` swaps QP and QN at the top level (a slip a designer could make), aimed at the quadrature row. ``termination_leg`` stays in the input buffer. The layout fault ``layout_long_feed`` draws one EF base feed the long way.
-     - ``wiring_q_swapped`` on a copy at tt: Q at 269.5 degrees, row missed (commit 2eef7e0). Faults check of the ``signoff run`` of ``make test`` at commit 9743508, core drawn: ``wiring_q_swapped`` caught by the quadrature row at tt (269.5 degrees), ``termination_leg`` by the VSWR (28.9 to 35.8), ``bias_no_cc`` by the core loop's phase margin, and ``layout_long_feed`` by the imbalance (0.64 to 0.67 dB at the five corners) while LVS still matches.
+     - ``wiring_q_swapped`` on a copy at tt: Q at 269.5 degrees, row missed (commit 2eef7e0). Faults check of the ``signoff run`` of ``make test`` at commit ca8d6a4, core drawn: ``wiring_q_swapped`` caught by the quadrature row at tt (269.5 degrees), ``termination_leg`` by the VSWR (28.9 to 35.8), ``bias_no_cc`` by the core loop's phase margin, and ``layout_long_feed`` by the imbalance (0.64 to 0.67 dB at the five corners) while LVS still matches.
    * - E4
      - The driver sinks are undegenerated copies of QR, so a difference of 1.9 mV in their VSS returns moves a sink by 10 % at -40 C, and the C-only extraction shows no row this.
      - medium
@@ -130,7 +130,7 @@ the first cut, and worked cases by hand (E1 to E5).
      - The signed-off five corners leave out the crossings of process, supply and temperature, where the first cut's latch at x_rc_hi was found.
      - medium
      - ``make crossings`` runs the whole circuit's ``sparam``, ``drive`` and ``p1db`` benches on the extracted core and the input buffer's compression bench at x_slow_hv, x_fast_lv, x_rc_hi and x_rc_lo, and holds each figure to the rows that apply at every corner.
-     - Commit 823d0af: every row met at the four crossings. Least gain -2.87 dB (x_rc_lo), least input P1dB 1.37 dBm (x_rc_hi), largest phase error 0.63 degrees, largest Vce 1.35 V, zero-crossing error at most 1.92 degrees. The buffer's compression bench alone gives -0.05 dBm at x_rc_hi and -0.09 dBm at x_slow_hv, as it reads 1.3 to 2 dB below the whole circuit at the signed-off corners too, and it is printed, not held to a row.
+     - Commit cd28e11 (third cut, detector fixed): every row met at the four crossings. Least gain -2.93 dB (x_rc_lo), least input P1dB 1.31 dBm (x_rc_hi), largest phase error 0.65 degrees, largest imbalance 0.017 dB at a 0 dBm LO (x_fast_lv), largest Vce 1.35 V, zero-crossing error at most 1.94 degrees. The first run, at commit 823d0af on the first cut, also met every row. The buffer's compression bench alone gives -0.05 dBm at x_rc_hi and -0.09 dBm at x_slow_hv, as it reads 1.3 to 2 dB below the whole circuit at the signed-off corners too, and it is printed, not held to a row.
    * - passives
      - Nothing showed that the kit's statistical models move two identical rppd or cap_cmim apart, so the mismatch row could have held on matched passives by construction.
      - medium
@@ -145,5 +145,5 @@ the first cut, and worked cases by hand (E1 to E5).
      - The rows judged the PPF and drivers as schematics with estimated wire loads.
      - high
      - ``quad_core`` is drawn by ``layout/quad_core.py`` (see the layout note), with its own configuration (DRC, LVS, one row), and every whole-circuit row simulates its extracted netlist.
-     - ``signoff run`` of ``make test`` at commit 9743508 (second cut, layout of f8aed5b): DRC clean, LVS match (40 devices, 9 ports), 181 fF of extracted wiring, and the core's own phase error 0.62 to 0.64 degrees over the five corners. Every whole-circuit row simulates the extracted core with the bias and input buffer as schematics. The extraction budget is missed on the stage nodes and inputs, and the core is not yet drawn as unit arrays with mirror symmetry (layout note, ``signoff/pending``).
+     - ``signoff run`` of ``make test`` at commit ca8d6a4 (third cut, layout of c4cd5f6, outputs leaving in pairs crossed on the follower outputs): DRC clean, LVS match (40 devices, 9 ports), 202 fF of extracted wiring, and the core's own phase error 0.63 to 0.65 degrees over the five corners. Every whole-circuit row simulates the extracted core with the bias and input buffer as schematics. The extraction budget is missed on the stage nodes and inputs, and the core is not yet drawn as unit arrays with mirror symmetry (layout note, ``signoff/pending``).
 

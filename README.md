@@ -20,28 +20,28 @@ AC-coupled into the mixer.
 
 ## Results
 
-Every figure is the worst over the five corners (tt; ss_cold and ss_hot at 1.71 V; ff_cold and ff_hot at 1.89 V; -40 and 85 C), from `signoff run` of `make test` in a fresh clone at commit 9743508. The whole-circuit rows simulate the drawn core (`quad_core`, the PPF and both drivers) from its extracted netlist, with the bias and the input buffer as schematics with estimated wire loads, because those two are not drawn yet. Rows marked open stand in `signoff/pending`.
+Every figure is the worst over the five corners (tt; ss_cold and ss_hot at 1.71 V; ff_cold and ff_hot at 1.89 V; -40 and 85 C), from `signoff run` of `make test` in a fresh clone at commit ca8d6a4. The whole-circuit rows simulate the drawn core (`quad_core`, the PPF and both drivers) from its extracted netlist, with the bias and the input buffer as schematics with estimated wire loads, because those two are not drawn yet. Rows marked open stand in `signoff/pending`.
 
 | row | limit | worst | corner | netlist |
 |---|---|---|---|---|
-| I/Q amplitude imbalance, 1.5 to 6 GHz | at most 0.5 dB | 0.0081 dB | ss_hot | core extracted |
-| phase error, 1.5 to 6 GHz | at most 3 deg | 0.64 deg | ss_cold | core extracted |
-| phase error at tt (stretch) | at most 1 deg | 0.63 deg | tt | core extracted |
-| phase error at 3 GHz, mean plus and minus three sigma of 30 mismatch samples | within 3 deg | -2.40 to +2.18 deg | ss_hot | core extracted |
-| imbalance of the fundamental at a 0 dBm LO | at most 0.5 dB | 0.0067 dB | ss_cold | core extracted |
-| phase error of the fundamental at a 0 dBm LO | at most 3 deg | 0.64 deg | tt | core extracted |
+| I/Q amplitude imbalance, 1.5 to 6 GHz | at most 0.5 dB | 0.013 dB | ff_hot | core extracted |
+| phase error, 1.5 to 6 GHz | at most 3 deg | 0.65 deg | ff_cold | core extracted |
+| phase error at tt (stretch) | at most 1 deg | 0.65 deg | tt | core extracted |
+| phase error at 3 GHz, mean plus and minus three sigma of 30 mismatch samples | within 3 deg | -2.63 to +2.24 deg | ss_hot | core extracted |
+| imbalance of the fundamental at a 0 dBm LO | at most 0.5 dB | 0.017 dB | ff_hot | core extracted |
+| phase error of the fundamental at a 0 dBm LO | at most 3 deg | 0.63 deg | tt | core extracted |
 | differential VSWR into 100 ohm | at most 2.0 | 1.10 | ff_hot | core extracted |
-| gain to each output, -10 dBm LO | at least -4 dB | -3.15 dB | ss_hot | core extracted |
-| input P1dB at 6 GHz | at least 0 dBm | +2.13 dBm | ss_cold | core extracted |
-| input P1dB at 6 GHz at tt (stretch) | at least 3 dBm | +2.38 dBm (missed, open) | tt | core extracted |
+| gain to each output, -10 dBm LO | at least -4 dB | -3.26 dB | ss_hot | core extracted |
+| input P1dB at 6 GHz | at least 0 dBm | +2.06 dBm | ss_hot | core extracted |
+| input P1dB at 6 GHz at tt (stretch) | at least 3 dBm | +2.31 dBm (missed, open) | tt | core extracted |
 | largest HBT Vce, DC and 0 dBm LO | at most 1.6 V | 1.31 V | ff_hot | core extracted |
 | supply current | at most 30 mA | 26.1 mA | tt | core extracted |
 | delay of Q behind I at 3 GHz, -10 dBm | 87 to 93 deg | 89.5 deg | tt | core extracted |
-| smaller I or Q swing at 3 GHz, -10 dBm | at least 178 mV | 234 mV | ff_hot | core extracted |
+| smaller I or Q swing at 3 GHz, -10 dBm | at least 178 mV | 233 mV | ff_hot | core extracted |
 | settling after a 100 ns supply ramp | at most 1000 ns | 419 ns | ss_cold | core extracted |
 | idle ripple on each output, VMIR and VB_PAIR | at most 1 mV | under 0.0001 mV | all | core extracted |
 | model gain against the transistors at 3 GHz | at most 0.5 dB | no model yet (open) | - | - |
-| zero-crossing delay at 0 dBm, distance from 90 deg (own row) | at most 3 deg | 2.16 deg | tt | core extracted |
+| zero-crossing delay at 0 dBm, distance from 90 deg (own row) | at most 3 deg | 2.17 deg | tt | core extracted |
 | end of a 100 ns ramp against the live op point (own row) | at most 5 % | 0.0009 % | ff_cold | core extracted |
 | end of a 1 ms ramp against the live op point (own row) | at most 5 % | 0.0009 % | ff_cold | core extracted |
 | supply current of that op point (own row) | at least 15 mA | 23.9 mA | ss_hot | core extracted |
@@ -53,11 +53,11 @@ Every figure is the worst over the five corners (tt; ss_cold and ss_hot at 1.71 
 | phase margin of the bias core loop (own row) | at least 45 deg | 77.5 deg | ff_hot | core extracted |
 | phase margin of the base-line helper loop (own row) | at least 45 deg | 67.1 deg | ff_cold | core extracted |
 | op point of each loop-gain run against the end of the 100 ns ramp (own rows) | at most 1 mV | 0.0002 mV | ss_hot | core extracted |
-| phase error of the core alone, 1.5 to 6 GHz (`quad_core`, own row) | at most 3 deg | 0.64 deg | ss_cold | extracted |
+| phase error of the core alone, 1.5 to 6 GHz (`quad_core`, own row) | at most 3 deg | 0.65 deg | ff_cold | extracted |
 
-The image rejection computed from the small-signal imbalance and phase error is 45.1 dB with the worst of each taken together (0.0081 dB and 0.64 deg), from the same run. At a 0 dBm LO the peak-to-peak imbalance is 0.22 dB at worst (ss_hot) and the least emitter-follower current 0.42 mA (ss_cold). The core passes DRC and LVS in the same run. The whole run of `.ci/run` took 2 min 23 s on 8 cores.
+The image rejection computed from the small-signal imbalance and phase error is 44.8 dB with the worst of each taken together (0.013 dB and 0.65 deg), from the same run. At a 0 dBm LO the peak-to-peak imbalance is 0.22 dB at worst (ff_hot) and the least emitter-follower current 0.37 mA (ss_cold). The core passes DRC and LVS in the same run. The whole run of `.ci/run` took 2 min 25 s on 8 cores.
 
-Outside CI, on the extracted core: `make crossings` met every row at x_slow_hv, x_fast_lv, x_rc_hi and x_rc_lo (commit 823d0af), and `make supply-sweep` and `make forced-states` found no second state at the five corners (commit ef3a22c). The figures are in `doc/design_review.rst`.
+Outside CI, on the extracted core: `make crossings` met every row at x_slow_hv, x_fast_lv, x_rc_hi and x_rc_lo (commit cd28e11, the circuit and layout of this run), and `make supply-sweep` and `make forced-states` found no second state at the five corners (same commit). The figures are in `doc/design_review.rst`.
 
 ## Use
 
