@@ -516,4 +516,5 @@ Drawn core
   starts, it is 0.80 deg against 0.75 deg, and the second cut with the routes' wiring (9.6 to
   12.3 fF) added to the bench's 150 fF loads gives 0.80 deg as well (a scratch copy of
   ``benches/dut.inc``). The load alone thus explains the rise, and ending the routes 20 um
-  from the middle gives 0.77 deg.
+  from the middle gives 0.77 deg. The five dead samples came from the supply detector (see
+  "Mismatch samples"), and since commit cd28e11 every sample starts.

@@ -87,11 +87,10 @@ that carry ip nodes and the Q pair over those that carry qp nodes. The largest s
 the four phases is now 0.20 fF on stage 1 and 0.17 fF on the PPF outputs, and the small-signal
 imbalance on the extracted core is 0.0106 dB at ss_hot.
 
-The mismatch row reads -2.82 to +2.31 deg at ss_cold in ``signoff run signoff/wakquad.toml``
-at commit b0524b9, against -2.40 to +2.18 deg at ss_hot on the second cut. The followers now
-drive their routes, and that load raises the spread of the 30 samples by about 6%. At ss_cold
-5 of the 30 samples never start, on both cuts, and their phase error is noise (see the design
-notes).
+The followers now drive their routes, and that load raises the spread of the 30 mismatch
+samples by about 6%. The mismatch row reads -2.63 to +2.24 deg at ss_hot (``signoff run`` of
+``make test`` at commit ca8d6a4), with every sample live since the supply detector's fix (design
+notes, "Mismatch samples").
 
 Extracted capacitance
 ---------------------
