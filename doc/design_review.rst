@@ -95,12 +95,12 @@ the first cut, and worked cases by hand (E1 to E5).
      - On the 1 ms ramp the helper lifted VMIR with the supply before the reference ran (0.70 V at 0.95 V of supply at tt) and ngspice stopped on a saturated sink. The 100 ns ramp overshot the supply current to 40 to 43 mA. A ramp that only rises follows one branch, and nothing searched 1.71 to 1.89 V for a second state.
      - high
      - MPO draws through MPL (gate on x), MPE holds it off until a supply detector (QSENSE, RDET, QDET) clears the helper's headroom, and MR sees x through 25 kohm. Project rows hold the largest supply current and VMIR on both ramps within 10 % and 10 mV of their final values. ``make supply-sweep`` and ``make forced-states`` search for a second state.
-     - ``powerup`` and ``powerup_slow`` at the five corners (``signoff sim``, commit ef3a22c): the 1 ms ramp ends within 0.0009 % of the live op point at every corner, peaks 2.9 % and 4.4 mV at worst. The 100 ns ramp peaks 0 % at four corners and 15.25 % at ss_cold, which stays open (design notes, "Power-up bench"). Supply sweep: every snap between 1.39 and 1.62 V, up and down agree within 0.10 % over 1.71 to 1.95 V. Forced states: all 20 starts end within 0.001 % of the live op point, the slowest 962 ns after release (``make supply-sweep`` and ``make forced-states`` at commit cd28e11, extracted core).
+     - ``powerup`` and ``powerup_slow`` at the five corners (``signoff run`` of ``make test`` at commit ca8d6a4): the 1 ms ramp ends within 0.0009 % of the live op point at every corner, peaks 2.9 % and 4.4 mV at worst. The 100 ns ramp peaks 0 % at four corners and 15.19 % at ss_cold, which stays open (design notes, "Power-up bench"). Supply sweep: every snap between 1.39 and 1.62 V, up and down agree within 0.10 % over 1.71 to 1.95 V. Forced states: all 20 starts end within 0.001 % of the live op point, the slowest 962 ns after release (``make supply-sweep`` and ``make forced-states`` at commit cd28e11, extracted core).
    * - D2, E3
      - The idle ripple was taken on the differential outputs, where a bias-loop oscillation cancels, and over four periods of the core loop's crossing. The loop margins came from scratch decks that fell back to a transient op point.
      - high
      - Ripple on each single-ended output, VMIR and VB_PAIR over a dozen periods. ``loopgain_core`` and ``loopgain_helper`` break each loop with a 0 V source and a current probe inside the whole-circuit deck with its nodeset, and fail unless x, vbg, c and VMIR lie within 1 mV of the end of the 100 ns ramp. Rows hold each phase margin at 45 degrees. The planted fault ``bias_no_cc`` leaves CC out.
-     - Loop gain at the five corners (commit 4137bf6): core 77.5 to 80.0 degrees, helper 67.0 to 86.8 degrees, gain margin 12.8 dB or more, op point within 0.0003 mV of the ramp's end. Ripple 2.9e-5 mV at worst (ss_cold, ``powerup`` at commit ef3a22c). The faults check of the ``signoff run`` of ``make test`` at commit ca8d6a4 catches ``bias_no_cc`` on the core loop's phase margin (6.7 to 18.1 degrees).
+     - Loop gain at the five corners (commit 4137bf6): core 77.5 to 80.0 degrees, helper 67.0 to 86.8 degrees, gain margin 12.8 dB or more, op point within 0.0003 mV of the ramp's end. Ripple 2.9e-5 mV at worst (ss_cold, ``signoff run`` of ``make test`` at commit ca8d6a4). The faults check of the ``signoff run`` of ``make test`` at commit ca8d6a4 catches ``bias_no_cc`` on the core loop's phase margin (6.7 to 18.1 degrees).
    * - D3, E1
      - The gain row held by only 0.46 dB at ss_hot (-3.54 dB) on the schematic, and the drawn core is budgeted to cost up to 0.35 dB.
      - high
