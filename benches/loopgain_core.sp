@@ -15,35 +15,9 @@ Iprobe 0 xdut.xbias.x dc 0 ac 0
 .save v(xdut.xbias.x) v(xdut.xbias.xq) v(xdut.xbias.vbg) v(xdut.xbias.c) v(xdut.vmir) i(v.xdut.xbias.vloop_core)
 
 .control
-* nodeset at the corner's temperature
-alterparam tnode = $temp
-reset
-set wr_singlescale
-set wr_vecnames
-op
-let op_x = v(xdut.xbias.x)
-let op_vbg = v(xdut.xbias.vbg)
-let op_c = v(xdut.xbias.c)
-let op_vmir = v(xdut.vmir)
-wrdata loopgain_op.dat op_x op_vbg op_c op_vmir
-
-* VOLTAGE INJECTION, THEN CURRENT INJECTION
-alter @v.xdut.xbias.vloop_core[acmag] = 1
-ac dec 40 100 20g
-let fwd = v(xdut.xbias.x)
-let ret = v(xdut.xbias.xq)
-alter @v.xdut.xbias.vloop_core[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 40 100 20g
-let fwd = ac1.fwd
-let ret = ac1.ret
-let iloop = i(v.xdut.xbias.vloop_core)
-wrdata loopgain_ac.dat fwd ret iloop
-
-* 100 NS RAMP
-alterparam supply_start = 0
-reset
-tran 100p 2.11u 2.1u 1n
-wrdata loopgain_ramp.dat v(xdut.xbias.x) v(xdut.xbias.vbg) v(xdut.xbias.c) v(xdut.vmir)
+set loopbreak = xdut.xbias.vloop_core
+set forwardnode = xdut.xbias.x
+set returnnode = xdut.xbias.xq
 .endc
+.include loopgain.inc
 .end
