@@ -29,23 +29,9 @@ op
 echo "ppf_bias_v = $&v(inp)"
 echo "output_bias_v = $&v(ip)"
 
+set wr_singlescale
+set wr_vecnames
 ac lin 46 1.5e9 6e9
-let vi = v(ip) - v(in)
-let vq = v(qp) - v(qn)
-let ratio = vi / vq
-let gain_i = db(vi)
-let gain_q = db(vq)
-let imbalance = abs(db(ratio))
-let phase_error = abs(180 / pi * ph(ratio) - 90)
-meas ac gain_i_6g find gain_i at=6e9
-let gain_i_min = vecmin(gain_i)
-let gain_q_min = vecmin(gain_q)
-let imbalance_max = vecmax(imbalance)
-let phase_error_max = vecmax(phase_error)
-echo "gain_i_min_db = $&gain_i_min"
-echo "gain_q_min_db = $&gain_q_min"
-echo "gain_i_6g_db = $&gain_i_6g"
-echo "imbalance_max_db = $&imbalance_max"
-echo "phase_error_max_deg = $&phase_error_max"
+wrdata quad_core_ac.dat v(ip) v(in) v(qp) v(qn)
 .endc
 .end

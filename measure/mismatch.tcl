@@ -16,10 +16,6 @@ if {$idd_ma < $alive_ma} {
 }
 
 set table [wak::read_table [file join $folder mismatch_ac.dat]]
-proc phasor {table plus minus} {
-    list [expr {[lindex [wak::column $table v($plus)] 0] - [lindex [wak::column $table v($minus)] 0]}] \
-        [expr {[lindex [wak::column $table v($plus).im] 0] - [lindex [wak::column $table v($minus).im] 0]}]
-}
-lassign [wak::balance [phasor $table ip in] [phasor $table qp qn]] imbalance error
+lassign [wak::balance [wak::difference $table ip in] [wak::difference $table qp qn]] imbalance error
 wak::report phase_error_deg $error
 wak::report imbalance_db $imbalance

@@ -10,16 +10,6 @@ set sp [wak::read_table [file join $folder sparam_sp.dat]]
 # The port's EMF is 1 V, so the available differential voltage is 0.5 V
 set available 0.5
 
-proc phasor {table node index} {
-    list [lindex [wak::column $table v($node)] $index] [lindex [wak::column $table v($node).im] $index]
-}
-
-proc difference {table plus minus index} {
-    lassign [phasor $table $plus $index] pre pim
-    lassign [phasor $table $minus $index] mre mim
-    list [expr {$pre - $mre}] [expr {$pim - $mim}]
-}
-
 # STAGE OUTPUTS
 set stages {
     pair {xdut.xbuffer.colp xdut.xbuffer.coln}
@@ -38,11 +28,11 @@ set errors {}
 set rejections {}
 for {set index 0} {$index < [llength $frequencies]} {incr index} {
     foreach {stage nodes} $stages {
-        set gain [wak::db [expr {[wak::amplitude [difference $ac {*}$nodes $index]] / $available}]]
+        set gain [wak::db [expr {[wak::amplitude [wak::difference $ac {*}$nodes $index]] / $available}]]
         dict lappend gains $stage $gain
     }
-    set i [difference $ac ip in $index]
-    set q [difference $ac qp qn $index]
+    set i [wak::difference $ac ip in $index]
+    set q [wak::difference $ac qp qn $index]
     lassign [wak::balance $i $q] imbalance error
     lappend imbalances $imbalance
     lappend errors $error

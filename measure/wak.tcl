@@ -137,6 +137,13 @@ proc wak::wrap_deg {angle} {
 
 # SMALL SIGNAL
 
+# v(plus) - v(minus) at one row of an AC table, as a phasor {re im}
+proc wak::difference {table plus minus {index 0}} {
+    set re [expr {[lindex [column $table v($plus)] $index] - [lindex [column $table v($minus)] $index]}]
+    set im [expr {[lindex [column $table v($plus).im] $index] - [lindex [column $table v($minus).im] $index]}]
+    list $re $im
+}
+
 # I and Q as complex phasors {re im}: amplitude imbalance in dB (I over Q) and phase
 # error in degrees (Q lagging I by more than 90 is positive)
 proc wak::balance {i q} {
