@@ -9,7 +9,7 @@ XR2 e1 e VSS rppd w=1u l=3.58u b=0 ; 1.0 kohm, 54 uA per side
 XQ2 d2 vbg e VSS npn13G2 Nx=1
 XR1A e r1 VSS rppd w=1u l=3.58u b=0 ; R1/R2 = 2.6 sets the zero of the I x R drift
 XR1B r1 r2 VSS rppd w=1u l=3.58u b=0
-XR1C r2 VSS VSS rppd w=1.67u l=3.58u b=0
+XR1C r2 VSS VSS rppd w=1.67u l=3.58u b=0 ; 0.6 kohm, so R1 = 2.6 kohm
 XMP1 xq d2 VCC VCC sg13_hv_pmos w=200u l=0.5u ng=20 ; wide, so |Vgs| stays near Vth at ss_cold
 XMP2 d2 d2 VCC VCC sg13_hv_pmos w=200u l=0.5u ng=20
 XCC vbg x cap_cmim w=48.3u l=48.3u ; 3.5 pF Miller, core loop crosses near 8 MHz
@@ -45,11 +45,11 @@ XMS3 s d2 VCC VCC sg13_hv_pmos w=40u l=0.5u ng=4 ; 1/5 copy of Q2's current
 * the sinks about 10 %/V of output conductance. MPS, RQ and MPO then supply the base
 * current of 48 units, which a diode alone would take from the reference.
 XMR c xslow VCC VCC sg13_hv_pmos w=1000u l=0.5u ng=100 ; 5 x M3
-XQC c VB_PAIR cr VSS npn13G2 Nx=1
+XQC c VB_PAIR cr VSS npn13G2 Nx=1 ; cascode, at QR's current
 XQR cr VMIR VSS VSS npn13G2 Nx=1 ; reference for the unit sink
 XMPS q c VCC VCC sg13_hv_pmos w=100u l=0.5u ng=10 ; wide, so c sits high enough for QC
 XRQ q VSS VSS rppd w=0.5u l=38.6u b=0 ; 20 kohm, keeps the pole at q near 80 MHz
-XMPO mpo q gated VCC sg13_hv_pmos w=10u l=0.5u ng=1
+XMPO mpo q gated VCC sg13_hv_pmos w=10u l=0.5u ng=1 ; 51 to 110 uA at 1.0 to 1.3 V of Vsg, saturated with 0.74 V or more across it
 XRPD VMIR VSS VSS rppd w=0.5u l=50u b=0 ; 26 kohm bleed keeps MPO on
 XCM c VMIR cap_cmim w=115u l=115u ; 20 pF Miller round QR and QC, helper loop crosses near 25 MHz
 XCV VMIR VSS cap_cmim w=81.6u l=81.6u ; 10 pF decoupling of the base line
@@ -64,7 +64,7 @@ XMPE gated lowsupply limited VCC sg13_hv_pmos w=80u l=0.5u ng=8 ; after MPL, so 
 XMDET lowsupply x VCC VCC sg13_hv_pmos w=10u l=0.5u ng=1 ; M3 / 20
 XMCAS lowsupply VCC cdet VSS sg13_hv_nmos w=1u l=1u ng=1 ; takes half of QDET's current
 XMCLAMP VCC VCC cdet VSS sg13_hv_nmos w=1u l=1u ng=1 ; the other half, and keeps QDET out of saturation
-XQDET cdet sense edet VSS npn13G2 Nx=1
+XQDET cdet sense edet VSS npn13G2 Nx=1 ; 1:1 with QSENSE, about 10 uA at the release
 XQSENSE sense sense esense VSS npn13G2 Nx=1
 XRDET VCC sense VSS rppd w=0.5u l=118.3u b=0 ; RDET + RE = 71.5 kohm, 6.56 R_L: MPE turns on near Vbe + 0.7 V
 
@@ -76,7 +76,7 @@ XRESENSE esense VSS VSS rppd w=0.5u l=19.2u b=0
 
 * MR sees the core through 25 kohm and its own gate capacitance, so that the core's
 * overshoot at turn-on does not reach the sinks
-XRXS x xslow VSS rppd w=0.5u l=48.1u b=0
+XRXS x xslow VSS rppd w=0.5u l=48.1u b=0 ; 25 kohm
 
 * VB_PAIR
 XRVB VCC VB_PAIR VSS rppd w=8u l=21u b=0 ; 691 ohm x 0.5 mA, VCC - 0.35 V
