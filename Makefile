@@ -4,10 +4,10 @@ JOBS ?= $(shell nproc)
 TCLSH ?= tclsh
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
-BENCHES := sparam quadrature drive p1db powerup
+BENCHES := sparam quadrature drive p1db powerup model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated test unit tt blocks review supply-sweep forced-states crossings clean layout layout-report picture
+.PHONY: all generated check-generated test unit tt blocks review supply-sweep forced-states crossings clean layout layout-report picture model
 
 all: generated
 
@@ -28,6 +28,17 @@ check-generated:
 	$(TCLSH) tools/nodeset.tcl build/nodeset.inc
 	@cmp -s build/nodeset.inc benches/nodeset.inc || { echo "benches/nodeset.inc is stale: run make generated"; exit 1; }
 
+# MODEL
+# The Verilog-A model of the whole IP, compiled by OpenVAF; the model bench loads it
+OPENVAF ?= openvaf
+model: build/wakquad.osdi
+
+build/wakquad.osdi: model/wakquad.va
+	@mkdir -p build
+	rm -f $@
+	$(OPENVAF) model/wakquad.va -o $@
+	@test -s $@ || { echo "model: $@ was not written"; exit 1; }
+
 # DRAWN CORE
 layout: build/gds/quad_core.gds
 
@@ -46,7 +57,7 @@ picture: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/picture.py -rd gds=build/gds/quad_core.gds -rd png=doc/quad_core.png
 
 # TESTS (CI runs this)
-test: check-generated layout
+test: check-generated layout model
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || status=1; \
@@ -59,7 +70,7 @@ unit:
 	$(TCLSH) tests/run.tcl
 
 # THE IP AT THE TYPICAL CORNER
-tt: check-generated layout
+tt: check-generated layout model
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/tt
 	@cat build/tt/spec/table.md
 

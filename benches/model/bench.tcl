@@ -1,0 +1,323 @@
+# The model's command bench. At the corner that the sign-off gives, it simulates the blocks
+# that the model's parameters come from (the bias with the input buffer, the bias with the
+# drawn core, the PPF's devices), fits the parameters, runs the compiled model, and compares
+# its gain at 3 GHz with that of the whole IP as transistors.
+# usage (from the project's root, as the sign-off runs it): tclsh benches/model/bench.tcl
+# It reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP, works in
+# SIGNOFF_DIR, prints 'name = value' lines and exits non-zero when a simulation or fit fails.
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root measure wak.tcl]
+source [file join $root model fit.tcl]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; the sign-off runs this bench"
+    }
+}
+set run [file normalize $::env(SIGNOFF_DIR)]
+set vdd $::env(SIGNOFF_VDD)
+set temp $::env(SIGNOFF_TEMP)
+
+# The cells' netlist first: the sizes that the device run needs
+if {[catch {fit::ppf_from_netlist $::env(SIGNOFF_NETLIST)} ppf]} {
+    fail $ppf
+}
+if {[catch {fit::collector_load $::env(SIGNOFF_NETLIST)} collector]} {
+    fail $collector
+}
+set osdi [file join $root build wakquad.osdi]
+if {![file exists $osdi] || [file mtime $osdi] < [file mtime [file join $root model wakquad.va]]} {
+    fail "build/wakquad.osdi is missing or older than model/wakquad.va; run make model"
+}
+
+# RUN FOLDER
+# One thread for each ngspice run; the kit's devices and the model are compiled models.
+set handle [open [file join $run .spiceinit] w]
+puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue"
+foreach path [lsort [glob [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]] {
+    puts $handle "osdi $path"
+}
+puts $handle "osdi $osdi"
+close $handle
+
+if {[catch {fit::constant_nodeset [file join $root benches nodeset.inc] $vdd $temp} lines]} {
+    fail $lines
+}
+set handle [open [file join $run nodeset.inc] w]
+puts $handle "* benches/nodeset.inc evaluated at $vdd V and $temp C by benches/model/bench.tcl"
+puts $handle [join $lines \n]
+close $handle
+
+# The whole IP's fixture is the benches' own, with the top level's wiring alone, because
+# the cells come from the sign-off's netlist
+if {[catch {fit::subckt_text [file join $root circuits wakquad.sp] wakquad} wiring]} {
+    fail $wiring
+}
+set handle [open [file join $run wakquad_top.sp] w]
+puts $handle "* The wiring of circuits/wakquad.sp, copied by benches/model/bench.tcl\n$wiring"
+close $handle
+set handle [open [file join $root benches dut.inc]]
+set text [read $handle]
+close $handle
+if {[string first ../circuits/wakquad.sp $text] < 0} {
+    fail "benches/dut.inc does not include ../circuits/wakquad.sp"
+}
+set handle [open [file join $run dut.inc] w]
+puts -nonewline $handle [string map [list ../circuits/wakquad.sp [file join $run wakquad_top.sp]] $text]
+close $handle
+
+# Runs benches/model/NAME.sp in the run folder; fails on an error, on a missing table or
+# when the operating point came from the transient fallback
+proc simulate {name tables} {
+    global root run
+    set handle [open [file join $root benches model $name.sp]]
+    set text [read $handle]
+    close $handle
+    set text [string map [list \$SIGNOFF_HEADER $::env(SIGNOFF_HEADER) \
+            \$SIGNOFF_NETLIST $::env(SIGNOFF_NETLIST) \$ROOT $root \$RUN $run] $text]
+    set handle [open [file join $run $name.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+    foreach table $tables {
+        file delete [file join $run $table]
+    }
+    set status [catch {exec sh -c "cd '$run' && exec ngspice -b $name.sp > $name.log 2>&1"} message]
+    set handle [open [file join $run $name.log]]
+    set log [read $handle]
+    close $handle
+    if {$status} {
+        fail "ngspice failed on $name.sp ($message); see $name.log"
+    }
+    foreach line [split $log \n] {
+        if {[regexp {^\s*Error|[Ee]rror:|Transient op started|doAnalyses: } $line]} {
+            fail "$name.sp: '[string trim $line]'; see $name.log"
+        }
+    }
+    foreach table $tables {
+        if {![file exists [file join $run $table]]} {
+            fail "$name.sp wrote no $table; see $name.log"
+        }
+    }
+}
+
+# BLOCK RUNS
+set handle [open [file join $run devices.inc] w]
+puts $handle "* Device sizes read from the cells' netlist by benches/model/bench.tcl"
+puts $handle [format ".param rc_w=%.6g rc_l=%.6g" {*}$collector]
+foreach key [lsort [dict keys $ppf {[rc][1-4]_[wl]}]] {
+    puts $handle [format ".param %s=%.6g" $key [dict get $ppf $key]]
+}
+close $handle
+
+simulate devices {devices_op.dat devices_ac.dat}
+simulate buffer {buffer_op.dat buffer_ac.dat buffer_inject.dat buffer_bias.dat buffer_dc_up.dat buffer_dc_down.dat}
+simulate core {core_op.dat core_ac.dat core_zout.dat}
+simulate reference {reference_op.dat reference_ac.dat}
+
+# FIT
+# Every parameter of model/wakquad.va, from the tables above. f0 is the frequency at which
+# the model row is judged; the pair's pole is fitted over the whole sweep.
+set f0 3e9
+set omega [expr {2.0 * acos(-1.0) * $f0}]
+# each output's mixer load in core.sp, and the LO port's resistance in buffer.sp
+set load 150e-15
+set port 100.0
+
+proc table {name} {
+    global run
+    if {[catch {wak::read_table [file join $run $name]} table]} {
+        fail $table
+    }
+    return $table
+}
+proc value {table name} {
+    if {[catch {lindex [wak::column $table $name] 0} number]} {
+        fail $number
+    }
+    return $number
+}
+# A differential phasor, or a ratio of two, at one row; a fit's error ends the run
+proc diff {table plus minus row} {
+    if {[catch {wak::difference $table $plus $minus $row} phasor]} {
+        fail $phasor
+    }
+    return $phasor
+}
+proc try {script} {
+    if {[catch {uplevel 1 $script} result]} {
+        if {[info exists ::env(MODEL_TRACE)]} { puts stderr $::errorInfo }
+        fail $result
+    }
+    return $result
+}
+
+set params [dict create]
+
+# PPF devices at the corner
+set op [table devices_op.dat]
+set ac [table devices_ac.dat]
+for {set k 1} {$k <= 4} {incr k} {
+    dict set params r$k [expr {1.0 / [value $op r${k}_a]}]
+    dict set params c$k [expr {abs([value $ac vc$k#branch.im]) / $omega}]
+}
+foreach k {1 2 3} {
+    dict set params cn$k [dict get $ppf cn$k]
+}
+dict set params c_in [dict get $ppf cn0]
+
+# Input: termination, its taps and the LO pins' capacitance
+set op [table buffer_op.dat]
+set ac [table buffer_ac.dat]
+set frequencies [wak::column $ac frequency]
+set row [try {fit::row_at $frequencies $f0}]
+set vcc [value $op vcc_v]
+set lo [diff $ac lop lon 0]
+set current [try {fit::cdiv [fit::csub [diff $ac lop_s lon_s 0] $lo] [list $port 0.0]}]
+set r_term [expr {[lindex [try {fit::cdiv $lo $current}] 0] / 4.0}]
+set lo [diff $ac lop lon $row]
+set current [try {fit::cdiv [fit::csub [diff $ac lop_s lon_s $row] $lo] [list $port 0.0]}]
+set impedance [try {fit::cdiv $lo $current}]
+set tap [try {fit::cdiv [diff $ac xdut.xbuffer.tapp xdut.xbuffer.tapn $row] $lo}]
+# t = 1 / (2 + j omega c_tap r_term)
+set c_tap [expr {[lindex [try {fit::cdiv {1.0 0.0} $tap}] 1] / ($omega * $r_term)}]
+if {$c_tap < 0} {
+    fail "the tap leads the LO pins ($c_tap F), which a capacitance at the pair's bases cannot do"
+}
+set leg [fit::cadd [list $r_term 0.0] [fit::cdiv [list $r_term 0.0] [list 1.0 [expr {$omega * $c_tap * $r_term}]]]]
+set pin [try {fit::csub [fit::cdiv {2.0 0.0} $impedance] [fit::cdiv {1.0 0.0} $leg]}]
+set c_lo [lindex [try {fit::shunt_cg $pin $omega}] 0]
+dict set params r_term $r_term
+dict set params c_tap $c_tap
+dict set params c_lo $c_lo
+dict set params v_bias [expr {$vcc - [value $op vb_pair_v]}]
+
+# Pair: its swing from the operating point, its one pole over the sweep, and the shape of
+# its law from the DC sweep, scaled to the small-signal gain
+set swing [expr {$vcc - ([value $op colp_v] + [value $op coln_v]) / 2.0}]
+set magnitudes {}
+for {set index 0} {$index < [llength $frequencies]} {incr index} {
+    set ratio [try {fit::cdiv [diff $ac xdut.xbuffer.colp xdut.xbuffer.coln $index] [diff $ac xdut.xbuffer.tapp xdut.xbuffer.tapn $index]}]
+    lappend magnitudes [fit::cmag $ratio]
+}
+lassign [try {fit::pole $frequencies $magnitudes}] gain pole
+set inputs {}
+set steerings {}
+foreach name {buffer_dc_down.dat buffer_dc_up.dat} {
+    set dc [table $name]
+    foreach tp [wak::column $dc xdut.xbuffer.tapp] tn [wak::column $dc xdut.xbuffer.tapn] \
+            cp [wak::column $dc xdut.xbuffer.colp] cn [wak::column $dc xdut.xbuffer.coln] {
+        lappend inputs [expr {$tp - $tn}]
+        lappend steerings [expr {($cp - $cn) / (2.0 * $swing)}]
+    }
+}
+lassign [try {fit::law $inputs $steerings}] v_lin v_nl
+set scale [expr {2.0 * $swing / $gain / ($v_lin + $v_nl)}]
+set r_c [expr {1.0 / [value [table devices_op.dat] rc_a]}]
+dict set params r_c $r_c
+dict set params i_q [expr {$swing / $r_c}]
+dict set params c_c [expr {1.0 / (2.0 * acos(-1.0) * $pole * $r_c)}]
+dict set params v_lin [expr {$v_lin * $scale}]
+dict set params v_nl [expr {$v_nl * $scale}]
+
+# Pre-EFs: the buffer's Thevenin source at the PPF input, per side
+set inject [table buffer_inject.dat]
+set bias [table buffer_bias.dat]
+set r_pbias [expr {[lindex [try {fit::cdiv [diff $bias xdut.ppf_inp xdut.ppf_inn 0] \
+        [fit::csub {1.0 0.0} [diff $bias v.xdut.vload_p#branch v.xdut.vload_n#branch 0]]}] 0] / 2.0}]
+# i(vload_p) is the current into the core at INP; with a differential load it is the
+# difference of the two halves' currents over two
+proc load_current {table row} {
+    set p [diff $table v.xdut.vload_p#branch v.xdut.vload_n#branch $row]
+    list [expr {[lindex $p 0] / 2.0}] [expr {[lindex $p 1] / 2.0}]
+}
+lassign [try {fit::thevenin [diff $ac xdut.ppf_inp xdut.ppf_inn $row] [load_current $ac $row] \
+        [diff $inject xdut.ppf_inp xdut.ppf_inn $row] [load_current $inject $row] 1.0}] open output
+set side [try {fit::without_parallel [fit::cdiv $output {2.0 0.0}] $r_pbias}]
+lassign [try {fit::series_rc $side $omega}] r_pre c_pre
+set collector [diff $ac xdut.xbuffer.colp xdut.xbuffer.coln $row]
+set a_pre [fit::cmag [try {fit::cmul [fit::cdiv $open $collector] [fit::cdiv [fit::cadd [list $r_pbias 0.0] $side] [list $r_pbias 0.0]]}]]
+dict set params r_pbias $r_pbias
+dict set params r_pre $r_pre
+dict set params c_pre $c_pre
+dict set params a_pre $a_pre
+
+# Drivers: the load on each PPF output from the current that its last stage delivers,
+# each follower's output impedance with the mixer load taken off, and its gain
+set op [table core_op.dat]
+set ac [table core_ac.dat]
+set zout [table core_zout.dat]
+set row [try {fit::row_at [wak::column $ac frequency] $f0}]
+set output_node [list [lindex [wak::column $ac xdut.xcore.ppf_ip] $row] [lindex [wak::column $ac xdut.xcore.ppf_ip.im] $row]]
+set stage3 [list [lindex [wak::column $ac xdut.xcore.xppf_ip3] $row] [lindex [wak::column $ac xdut.xcore.xppf_ip3.im] $row]]
+set lagging [list [lindex [wak::column $ac xdut.xcore.xppf_qp3] $row] [lindex [wak::column $ac xdut.xcore.xppf_qp3.im] $row]]
+set delivered [fit::cadd [fit::cdiv [fit::csub $stage3 $output_node] [list [dict get $params r4] 0.0]] \
+        [fit::cmul [list 0.0 [expr {$omega * [dict get $params c4]}]] [fit::csub $lagging $output_node]]]
+lassign [try {fit::shunt_cg [fit::cdiv $delivered $output_node] $omega}] c_out g_drv
+# the follower's input conductance goes as -k_drv omega^2
+set k_drv [expr {-$g_drv / ($omega * $omega)}]
+set measured [try {fit::cdiv [diff $zout ip in $row] {2.0 0.0}}]
+set follower [try {fit::cdiv {1.0 0.0} [fit::csub [fit::cdiv {1.0 0.0} $measured] [list 0.0 [expr {$omega * $load}]]]}]
+set r_drv [lindex $follower 0]
+if {$r_drv <= 0} {
+    fail "the drivers' output impedance $follower ohm has no positive resistance"
+}
+set mixer [list 0.0 [expr {-1.0 / ($omega * $load)}]]
+set loaded [try {fit::cdiv [diff $ac ip in $row] [diff $ac xdut.xcore.ppf_ip xdut.xcore.ppf_in $row]}]
+set a_drv [expr {[fit::cmag $loaded] * [fit::cmag [fit::cadd $mixer [list $r_drv 0.0]]] / [fit::cmag $mixer]}]
+dict set params c_out $c_out
+dict set params k_drv $k_drv
+dict set params r_drv $r_drv
+dict set params a_drv $a_drv
+dict set params v_pdrop [expr {[value $op vcc_v] - [value $op ppf_dc_v]}]
+dict set params v_odrop [expr {[value $op vcc_v] - [value $op out_dc_v]}]
+
+# Supply: the bias on its own supply, and the buffer and the core on theirs, at rest in the
+# buffer's run, which holds all three
+set buffer_op [table buffer_op.dat]
+dict set params i_dd [expr {[value $buffer_op supply_a] + [value $buffer_op bias_a]}]
+
+# MODEL RUN
+set handle [open [file join $run model.inc] w]
+puts $handle "* The model's parameters fitted at $::env(SIGNOFF_CORNER) by benches/model/bench.tcl"
+puts $handle ".param vdd=$vdd"
+puts $handle ".temp $temp"
+puts -nonewline $handle ".model wakquad_fit wakquad"
+foreach key [lsort [dict keys $params]] {
+    puts -nonewline $handle [format " \\\n+ %s=%.6g" $key [dict get $params $key]]
+}
+puts $handle ""
+close $handle
+simulate model_ac {model_op.dat model_ac.dat}
+
+# FIGURES
+set reference [table reference_ac.dat]
+set model [table model_ac.dat]
+set frequencies [wak::column $reference frequency]
+set row [try {fit::row_at $frequencies $f0}]
+set transistors {}
+set modelled {}
+foreach {plus minus} {ip in qp qn} {
+    lappend transistors [wak::db [expr {[fit::cmag [diff $reference $plus $minus $row]] / 0.5}]]
+    lappend modelled [wak::db [expr {[fit::cmag [diff $model $plus $minus $row]] / 0.5}]]
+}
+set gains {}
+for {set index 0} {$index < [llength $frequencies]} {incr index} {
+    set f [lindex $frequencies $index]
+    if {$f < 1.5e9 - 1 || $f > 6e9 + 1} {
+        continue
+    }
+    foreach {plus minus} {ip in qp qn} {
+        lappend gains [wak::db [expr {[fit::cmag [diff $model $plus $minus $index]] / 0.5}]]
+    }
+}
+wak::report gain_error_db [try {fit::worst_gap $modelled $transistors}]
+wak::report transistor_gain_3g_db [lindex $transistors 0]
+wak::report model_gain_3g_db [lindex $modelled 0]
+wak::report gain_min_db [wak::least $gains]
+wak::report idd_ma [expr {1e3 * [value [table model_op.dat] idd_a]}]

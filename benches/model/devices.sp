@@ -1,0 +1,43 @@
+Wakquad model fit, block run: the pair's collector load and the PPF's devices
+* The fit's command (benches/model/bench.tcl) puts in the corner's header and the run's
+* folder in place of the names below. devices.inc holds the sizes that it read from the
+* cells' netlist: the pair's collector resistor (rc_w, rc_l) and one resistor and one
+* capacitor for each stage of the PPF (r1_w ... c4_l).
+.include $SIGNOFF_HEADER
+.include $RUN/devices.inc
+.options reltol=1e-4
+
+Vrc rc 0 dc 1
+XRC rc 0 0 rppd w={rc_w} l={rc_l} b=0
+Vr1 r1 0 dc 1
+Vr2 r2 0 dc 1
+Vr3 r3 0 dc 1
+Vr4 r4 0 dc 1
+XR1 r1 0 0 rppd w={r1_w} l={r1_l} b=0
+XR2 r2 0 0 rppd w={r2_w} l={r2_l} b=0
+XR3 r3 0 0 rppd w={r3_w} l={r3_l} b=0
+XR4 r4 0 0 rppd w={r4_w} l={r4_l} b=0
+
+Vc1 c1 0 dc 0 ac 1
+Vc2 c2 0 dc 0 ac 1
+Vc3 c3 0 dc 0 ac 1
+Vc4 c4 0 dc 0 ac 1
+XC1 c1 0 cap_cmim w={c1_w} l={c1_l}
+XC2 c2 0 cap_cmim w={c2_w} l={c2_l}
+XC3 c3 0 cap_cmim w={c3_w} l={c3_l}
+XC4 c4 0 cap_cmim w={c4_w} l={c4_l}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let rc_a = -i(vrc)
+let r1_a = -i(vr1)
+let r2_a = -i(vr2)
+let r3_a = -i(vr3)
+let r4_a = -i(vr4)
+wrdata devices_op.dat rc_a r1_a r2_a r3_a r4_a
+ac lin 1 3g 3g
+wrdata devices_ac.dat i(vc1) i(vc2) i(vc3) i(vc4)
+.endc
+.end

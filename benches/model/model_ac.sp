@@ -1,0 +1,26 @@
+Wakquad model: small-signal gain from the LO port
+* The fit's command (benches/model/bench.tcl) puts in the run's folder below. model.inc
+* holds the compiled model's card with the parameters fitted at the corner.
+.include $RUN/model.inc
+Vcc vcc 0 {vdd}
+Nwakquad lop lon ip in qp qn vcc 0 wakquad_fit
+Cip ip 0 150f
+Cin in 0 150f
+Cqp qp 0 150f
+Cqn qn 0 150f
+
+* Floating 100 ohm LO port with an EMF of 1 V, as in the transistors' run
+Vlo lop_s lon_s dc 0 ac 1
+Rlo_p lop_s lop 50
+Rlo_n lon_s lon 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let idd_a = -i(vcc)
+wrdata model_op.dat idd_a
+ac lin 16 0.5g 8g
+wrdata model_ac.dat v(ip) v(in) v(qp) v(qn) v(lop) v(lon)
+.endc
+.end

@@ -1,0 +1,27 @@
+Wakquad model fit: the whole IP as transistors, small-signal gain from the LO port
+* The fit's command (benches/model/bench.tcl) puts in the corner's header, the cells'
+* netlist, the project's root and the run's folder in place of the names below. dut.inc is
+* the benches' own, with the top level's wiring read from circuits/wakquad.sp.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $RUN/dut.inc
+.include $RUN/nodeset.inc
+.options reltol=1e-4 method=gear rshunt=1e10 gmin=1e-11
+Vcc vcc 0 {vdd}
+
+* Floating 100 ohm LO port with an EMF of 1 V, so the available differential voltage is 0.5 V
+Vlo lop_s lon_s dc 0 ac 1
+Rlo_p lop_s lop 50
+Rlo_n lon_s lon 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ip) v(in) v(qp) v(qn) v(lop) v(lon) i(vcc)
+op
+let idd_a = -i(vcc)
+wrdata reference_op.dat idd_a
+ac lin 16 0.5g 8g
+wrdata reference_ac.dat v(ip) v(in) v(qp) v(qn) v(lop) v(lon)
+.endc
+.end

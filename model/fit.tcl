@@ -1,0 +1,436 @@
+# The fit of the model's parameters (model/wakquad.va) from block simulations of the
+# transistors. Each procedure takes the tables or text that a block run leaves and returns
+# numbers, or raises an error that says what is missing or out of shape.
+package provide fit 1.0
+
+namespace eval fit {
+    variable pi [expr {acos(-1.0)}]
+}
+
+# NETLISTS
+
+# The text of one .subckt NAME ... .ends block of a netlist file, continuation lines joined
+proc fit::subckt_text {path name} {
+    if {![file readable $path]} {
+        error "fit: cannot read '$path'"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set joined {}
+    foreach line $lines {
+        if {[string match +* $line] && [llength $joined]} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    set inside 0
+    set body {}
+    foreach line $joined {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {!$inside && [lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $name]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend body $line
+            if {[lindex $words 0] eq ".ends"} {
+                return [join $body \n]
+            }
+        }
+    }
+    if {$inside} {
+        error "fit: subcircuit '$name' in '$path' has no .ends"
+    }
+    error "fit: '$path' has no subcircuit '$name'"
+}
+
+# A SPICE number with its scale suffix, as a plain number
+proc fit::number {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set text [string tolower $text]
+    if {[string is double -strict $text]} {
+        return $text
+    }
+    if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])[a-z]*$} $text -> value suffix]
+            || ![string is double -strict $value]} {
+        error "fit: '$text' is not a number"
+    }
+    expr {$value * [dict get $scale $suffix]}
+}
+
+# The stage of a PPF net: 0 for the input, 1 to 3 for the stage nodes and 4 for the
+# outputs, in the extracted core's names (inp, xppf_ip1, ppf_ip) or the schematic's
+# (inp, ip1, ip); -1 for any other net
+proc fit::stage {net} {
+    set net [string tolower $net]
+    if {$net in {inp inn}} {
+        return 0
+    }
+    if {[regexp {^(xppf_)?(ip|qp|in|qn)([123])$} $net -> - - stage]} {
+        return $stage
+    }
+    if {[regexp {^(ppf_)?(ip|qp|in|qn)$} $net]} {
+        return 4
+    }
+    return -1
+}
+
+# The PPF of the core's netlist: for each stage 1 to 4 the w and l of its rppd and of its
+# cap_cmim, and the extracted capacitance on the nets of each stage 0 to 4 (the mean of
+# its nets, F). The drawn core is flat, with its PPF devices in quad_core; the schematic
+# keeps them in the subcircuit ppf, whose wire loads the schematic does not have.
+proc fit::ppf_from_netlist {path} {
+    set core [subckt_text $path quad_core]
+    set devices {}
+    set caps {}
+    set flat 0
+    foreach line [split $core \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[string match x* [lindex $words 0]] && ("rppd" in $words || "cap_cmim" in $words)} {
+            set flat 1
+        }
+    }
+    set text [expr {$flat ? $core : [subckt_text $path ppf]}]
+    set sizes [dict create]
+    set totals [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {[string match x* $first] && ("rppd" in $words || "cap_cmim" in $words)} {
+            set kind [expr {"rppd" in $words ? "r" : "c"}]
+            set a [stage [lindex $words 1]]
+            set b [stage [lindex $words 2]]
+            if {$a < 0 || $b < 0 || abs($a - $b) != 1} {
+                error "fit: $first joins [lindex $words 1] and [lindex $words 2], which are no neighbouring PPF stages"
+            }
+            set which [expr {max($a, $b)}]
+            set w ""
+            set l ""
+            foreach word $words {
+                regexp {^w=(.+)$} $word -> w
+                regexp {^l=(.+)$} $word -> l
+            }
+            if {$w eq "" || $l eq ""} {
+                error "fit: $first has no w or l"
+            }
+            set size [list [number $w] [number $l]]
+            if {[dict exists $sizes $kind$which]} {
+                lassign [dict get $sizes $kind$which] known count
+                if {abs([lindex $known 0] - [lindex $size 0]) > 1e-12 || abs([lindex $known 1] - [lindex $size 1]) > 1e-12} {
+                    error "fit: the four phases of stage $which differ in their [expr {$kind eq {r} ? {resistor} : {capacitor}}] ($first)"
+                }
+                dict set sizes $kind$which [list $known [incr count]]
+            } else {
+                dict set sizes $kind$which [list $size 1]
+            }
+        } elseif {[string match c* $first] && $flat} {
+            if {[llength $words] < 4} {
+                error "fit: short capacitor line '$line'"
+            }
+            set farad [number [lindex $words 3]]
+            foreach net [lrange $words 1 2] {
+                if {![dict exists $totals $net]} {
+                    dict set totals $net 0.0
+                }
+                dict set totals $net [expr {[dict get $totals $net] + $farad}]
+            }
+        }
+    }
+    set result [dict create]
+    foreach kind {r c} {
+        for {set which 1} {$which <= 4} {incr which} {
+            if {![dict exists $sizes $kind$which]} {
+                error "fit: the PPF has no [expr {$kind eq {r} ? {resistor} : {capacitor}}] in stage $which"
+            }
+            lassign [dict get $sizes $kind$which] size count
+            if {$count != 4} {
+                error "fit: stage $which has $count [expr {$kind eq {r} ? {resistors} : {capacitors}}], not 4"
+            }
+            dict set result ${kind}${which}_w [lindex $size 0]
+            dict set result ${kind}${which}_l [lindex $size 1]
+        }
+    }
+    set nets {0 {inp inn} 1 {xppf_ip1 xppf_qp1 xppf_in1 xppf_qn1} 2 {xppf_ip2 xppf_qp2 xppf_in2 xppf_qn2}
+        3 {xppf_ip3 xppf_qp3 xppf_in3 xppf_qn3} 4 {ppf_ip ppf_qp ppf_in ppf_qn}}
+    foreach {which names} $nets {
+        set sum 0.0
+        foreach net $names {
+            if {[dict exists $totals $net]} {
+                set sum [expr {$sum + [dict get $totals $net]}]
+            }
+        }
+        dict set result cn$which [expr {$sum / [llength $names]}]
+    }
+    return $result
+}
+
+# The w and l of the pair's collector resistors, the rppd from VCC to colp and to coln in
+# the input buffer, which must be alike: {w l}
+proc fit::collector_load {path} {
+    set found {}
+    foreach line [split [subckt_text $path input_buffer] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {![string match x* [lindex $words 0]] || "rppd" ni $words} {
+            continue
+        }
+        set nets [lrange $words 1 2]
+        if {"vcc" ni $nets || ("colp" ni $nets && "coln" ni $nets)} {
+            continue
+        }
+        set w ""
+        set l ""
+        foreach word $words {
+            regexp {^w=(.+)$} $word -> w
+            regexp {^l=(.+)$} $word -> l
+        }
+        if {$w eq "" || $l eq ""} {
+            error "fit: [lindex $words 0] has no w or l"
+        }
+        lappend found [list [number $w] [number $l]]
+    }
+    if {[llength $found] != 2} {
+        error "fit: the input buffer has [llength $found] resistors from VCC to colp or coln, not 2"
+    }
+    lassign $found a b
+    if {abs([lindex $a 0] - [lindex $b 0]) > 1e-12 || abs([lindex $a 1] - [lindex $b 1]) > 1e-12} {
+        error "fit: the pair's two collector resistors differ ([join $a x] and [join $b x] m)"
+    }
+    return $a
+}
+
+# The project's nodeset (benches/nodeset.inc) at one supply and temperature, as lines of
+# constants, so that a block deck that lacks some of its nodes can still use it
+proc fit::constant_nodeset {path vdd temp} {
+    if {![file readable $path]} {
+        error "fit: cannot read '$path'"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp {nsu=\{\(vdd - ([-0-9.]+)\) / ([-0-9.]+)\} nsw=\{\(tnode - \(([-0-9.]+)\)\) / ([-0-9.]+)\}} $text -> v0 dv t0 dt]} {
+        error "fit: '$path' has no nsu and nsw of the form that tools/nodeset.tcl writes"
+    }
+    set u [expr {($vdd - $v0) / $dv}]
+    set w [expr {($temp - $t0) / $dt}]
+    set lines {}
+    foreach line [split $text \n] {
+        if {![string match .nodeset* $line]} {
+            continue
+        }
+        if {![regexp {^\.nodeset v\(([^)]+)\)=\{nsv\(([^)]*)\)\}$} [string trim $line] -> node values]} {
+            error "fit: unparsed nodeset line '$line'"
+        }
+        set values [split [string map {" " ""} $values] ,]
+        if {[llength $values] != 4} {
+            error "fit: nodeset line '$line' has [llength $values] values, not 4"
+        }
+        lassign $values cl hl ch hh
+        set value [expr {$cl*(1-$u)*(1-$w) + $hl*(1-$u)*$w + $ch*$u*(1-$w) + $hh*$u*$w}]
+        lappend lines [format ".nodeset v(%s)=%.5f" $node $value]
+    }
+    if {![llength $lines]} {
+        error "fit: '$path' holds no nodeset"
+    }
+    return $lines
+}
+
+# COMPLEX NUMBERS, as {re im}
+
+proc fit::cadd {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+proc fit::csub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+proc fit::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc fit::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set size [expr {$br * $br + $bi * $bi}]
+    if {$size == 0} {
+        error "fit: division by zero"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]
+}
+
+proc fit::cmag {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+# The row of a table's frequency column that holds f, within 1 Hz
+proc fit::row_at {frequencies f} {
+    set index 0
+    foreach value $frequencies {
+        if {abs($value - $f) <= 1.0} {
+            return $index
+        }
+        incr index
+    }
+    error "fit: no point at [expr {$f / 1e9}] GHz in the table"
+}
+
+# ONE POLE
+# |H(f)| = gain / sqrt(1 + (f / pole)^2) fitted to magnitudes at several frequencies, as the
+# straight line 1 / |H|^2 = 1 / gain^2 + f^2 / (gain pole)^2 by least squares. Returns
+# {gain pole}.
+proc fit::pole {frequencies magnitudes} {
+    if {[llength $frequencies] != [llength $magnitudes] || [llength $frequencies] < 3} {
+        error "fit: a pole needs three or more frequencies, each with a magnitude"
+    }
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach f $frequencies m $magnitudes {
+        if {![string is double -strict $f] || ![string is double -strict $m] || $m <= 0} {
+            error "fit: '$f' Hz with magnitude '$m' is no point of a response"
+        }
+        set x [expr {$f * $f}]
+        set y [expr {1.0 / ($m * $m)}]
+        incr n
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set det [expr {$n * $sxx - $sx * $sx}]
+    if {$det <= 0} {
+        error "fit: a pole needs more than one frequency"
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / $det}]
+    set intercept [expr {($sy - $slope * $sx) / $n}]
+    if {$intercept <= 0} {
+        error "fit: the response has no finite gain at low frequency"
+    }
+    if {$slope <= 0} {
+        error "fit: the response does not fall with frequency, so it has no pole"
+    }
+    list [expr {1.0 / sqrt($intercept)}] [expr {sqrt($intercept / $slope)}]
+}
+
+# THE PAIR'S LAW
+
+proc fit::atanh {x} {
+    if {abs($x) >= 1} {
+        error "fit: atanh of $x"
+    }
+    expr {0.5 * log((1.0 + $x) / (1.0 - $x))}
+}
+
+# v = v_lin x + v_nl atanh(x) by least squares over the points with |x| below 0.9, where x is
+# the pair's current steering (-1 to 1). The sweep must reach |x| of 0.95 on both sides, so
+# that the clip is seen, and stay within 1.05, so that the rest current is its limit (fully
+# steered, the sinks carry 2 % more at ff_cold, as their Vce moves).
+# Returns {v_lin v_nl}.
+proc fit::law {inputs steerings} {
+    if {[llength $inputs] != [llength $steerings]} {
+        error "fit: the law needs one steering for each input"
+    }
+    set low 0.0
+    set high 0.0
+    set saa 0.0
+    set sab 0.0
+    set sbb 0.0
+    set sav 0.0
+    set sbv 0.0
+    set used 0
+    set curved 0
+    foreach v $inputs x $steerings {
+        if {![string is double -strict $v] || ![string is double -strict $x]} {
+            error "fit: '$v' V at steering '$x' is no point of the law"
+        }
+        set low [expr {min($low, $x)}]
+        set high [expr {max($high, $x)}]
+        if {abs($x) >= 0.9 || abs($x) < 1e-6} {
+            continue
+        }
+        set a $x
+        set b [atanh $x]
+        set saa [expr {$saa + $a * $a}]
+        set sab [expr {$sab + $a * $b}]
+        set sbb [expr {$sbb + $b * $b}]
+        set sav [expr {$sav + $a * $v}]
+        set sbv [expr {$sbv + $b * $v}]
+        incr used
+        if {abs($x) > 0.5} {
+            incr curved
+        }
+    }
+    if {$high < 0.95 || $low > -0.95} {
+        error "fit: the sweep reaches a steering of $low to $high, short of the clip at -1 and 1"
+    }
+    if {$high > 1.05 || $low < -1.05} {
+        error "fit: the steering reaches $low to $high, beyond the clip at -1 and 1"
+    }
+    if {$used < 4 || $curved < 2} {
+        error "fit: $used points below the clip, $curved of them past half of it; the law needs 4 and 2"
+    }
+    set det [expr {$saa * $sbb - $sab * $sab}]
+    if {$det <= 0} {
+        error "fit: the points do not separate the two terms of the law"
+    }
+    set v_lin [expr {($sav * $sbb - $sbv * $sab) / $det}]
+    set v_nl [expr {($sbv * $saa - $sav * $sab) / $det}]
+    if {$v_lin <= 0 || $v_nl <= 0} {
+        error "fit: the law came out as v_lin $v_lin V and v_nl $v_nl V; both must be positive"
+    }
+    list $v_lin $v_nl
+}
+
+# THEVENIN SOURCE
+# From two runs at one frequency: the port's voltage v1 and load current i1 with the
+# source driving, and v2 and i2 with the source at rest and inject amperes pushed into the
+# port. Returns {open-circuit voltage, output impedance}, each complex.
+proc fit::thevenin {v1 i1 v2 i2 inject} {
+    set impedance [cdiv $v2 [csub [list $inject 0.0] $i2]]
+    list [cadd $v1 [cmul $impedance $i1]] $impedance
+}
+
+# An impedance without a parallel resistance r
+proc fit::without_parallel {impedance r} {
+    cdiv {1.0 0.0} [csub [cdiv {1.0 0.0} $impedance] [list [expr {1.0 / $r}] 0.0]]
+}
+
+# A resistance and a capacitance in series with this impedance at omega: {r c}
+proc fit::series_rc {impedance omega} {
+    lassign $impedance re im
+    if {$re <= 0} {
+        error "fit: the impedance $re ${im}j ohm has no positive resistance"
+    }
+    if {$im >= 0} {
+        error "fit: the impedance $re ${im}j ohm is not capacitive, so it has no series capacitance"
+    }
+    list $re [expr {-1.0 / ($omega * $im)}]
+}
+
+# A capacitance and a conductance to ground with this admittance at omega: {c g}
+proc fit::shunt_cg {admittance omega} {
+    lassign $admittance re im
+    if {$im < 0} {
+        error "fit: the admittance $re ${im}j S is inductive, so it has no shunt capacitance"
+    }
+    list [expr {$im / $omega}] $re
+}
+
+# WORST GAP
+# The largest magnitude of the differences between two lists taken pairwise, as the model's
+# gain minus the transistors' at I and at Q
+proc fit::worst_gap {these those} {
+    if {[llength $these] != [llength $those] || ![llength $these]} {
+        error "fit: the gap needs two lists of one length"
+    }
+    set worst 0.0
+    foreach a $these b $those {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    return $worst
+}
