@@ -151,7 +151,6 @@ proc diff {table plus minus row} {
 }
 proc try {script} {
     if {[catch {uplevel 1 $script} result]} {
-        if {[info exists ::env(MODEL_TRACE)]} { puts stderr $::errorInfo }
         fail $result
     }
     return $result
