@@ -518,3 +518,34 @@ Drawn core
   ``benches/dut.inc``). The load alone thus explains the rise, and ending the routes 20 um
   from the middle gives 0.77 deg. The five dead samples came from the supply detector (see
   "Mismatch samples"), and since commit cd28e11 every sample starts.
+
+Model
+-----
+
+The model (``model/wakquad.va``) is fitted at each corner by the model bench from three block
+runs: the input buffer in the whole circuit with two ammeters between it and the core, the
+bias and the drawn core driven at the PPF input, and one of each PPF device and the collector
+resistor alone. Its gain at 3 GHz lies within 0.02 dB of the transistors' at every corner
+(``signoff sim signoff/wakquad.toml model`` at the five corners, commit d42e9a6).
+
+* The buffer's first block run held only the bias and the buffer. Its operating point fell
+  back to ngspice's transient op at tt and ff_cold and failed outright from the zero guess,
+  even though the whole circuit converges by Newton from the same nodeset. Without the core
+  the base line carries none of the drivers' sinks, and the buffer's outputs float at VCC. The
+  core now stays on as the buffer's load, and the buffer's Thevenin source is taken from two
+  runs, one driven from the LO port and one with a current pushed into the PPF input.
+* The project's nodeset writes each node as an expression of ``vdd`` and ``tnode``. ngspice
+  refuses such a line for a node that the deck lacks, so a block deck could not include it.
+  The bench evaluates the nodeset at the corner and writes constants, which ngspice skips with
+  a warning where a node is missing.
+* The pair's DC sweep from -2 V to +2 V of LO EMF failed at its first point. Each half now
+  starts from rest and sweeps outward.
+* Fully steered, the pair's collectors reach 1.023 times the rest current at ff_cold, because
+  the sinks' Vce moves with the drive. The fit's limit on the steering went from 1.02 to 1.05.
+  The law is fitted below a steering of 0.9, so those points do not enter it.
+* With the drivers' input conductance as a constant fitted at 3 GHz (-26 uS at tt), the model
+  read 0.6 to 0.76 dB high at 0.5 GHz and 0.25 dB low at 6 GHz (the bench at the five corners
+  before commit d42e9a6). A follower into a capacitance has a negative input conductance that
+  grows as the square of frequency, because its beta falls as 1/f. Written as
+  ``k_drv ddt(ddt(V))``, it brings the error at tt to +0.10 dB at 0.5 GHz, -0.004 dB at 3 GHz
+  and +0.22 dB at 6 GHz.
