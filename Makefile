@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 BENCHES := sparam quadrature drive p1db powerup model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated test unit tt blocks review supply-sweep forced-states crossings clean layout layout-report picture model
+.PHONY: all generated check-generated test unit tt blocks review supply-sweep forced-states crossings clean layout layout-report picture model datasheet-tables
 
 all: generated
 
@@ -38,6 +38,13 @@ build/wakquad.osdi: model/wakquad.va
 	rm -f $@
 	$(OPENVAF) model/wakquad.va -o $@
 	@test -s $@ || { echo "model: $@ was not written"; exit 1; }
+
+# DATASHEET
+# The datasheet's tables come from one sign-off run of both configurations in a clean clone
+# (RUN is its folder, after signoff run of each configuration there)
+datasheet-tables:
+	@test -n "$(RUN)" || { echo "datasheet-tables: give RUN=FOLDER, a clean clone with build/signoff of a whole run"; exit 1; }
+	$(TCLSH) tools/datasheet.tcl $(RUN) doc/datasheet_tables.rst
 
 # DRAWN CORE
 layout: build/gds/quad_core.gds
