@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 BENCHES := sparam quadrature drive p1db powerup model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated test unit tt blocks review supply-sweep forced-states crossings clean layout layout-report picture model
+.PHONY: all generated check-generated test unit tt blocks review supply-sweep forced-states crossings noise clean layout layout-report picture model
 
 all: generated
 
@@ -110,6 +110,16 @@ forced-states: layout-report
 # The four crossings that the signed-off corners leave out, whole circuit and input buffer
 crossings: layout-report
 	$(TCLSH) tools/crossings.tcl
+
+# Additive noise at 3 GHz from .noise at the op point, against the carrier at a 0 dBm LO,
+# at each corner; the figures go to doc/noise.csv
+noise: layout-report
+	@mkdir -p build/blocks/noise
+	@status=0; for corner in $(CORNERS); do \
+	    $(BLOCKRUN) -extracted benches/blocks/noise.sp $$corner build/blocks/noise/$$corner \
+	        > build/blocks/noise/$$corner.log 2>&1 || { echo "$$corner: the noise run failed"; status=1; }; \
+	done; [ $$status = 0 ] || exit 1
+	$(TCLSH) measure/noise.tcl -csv doc/noise.csv build/blocks/noise $(CORNERS)
 
 clean:
 	rm -rf build

@@ -82,6 +82,7 @@ Other targets, run outside CI:
 | `make supply-sweep` | the supply from 0 to 1.95 V and back at the five corners, with every snap and the hysteresis |
 | `make forced-states` | starts from a dead base line and from the helper held off, at 1.71 and 1.89 V at the five corners |
 | `make review` | block benches of the input buffer and the PPF |
+| `make noise` | the additive noise at 3 GHz and its floor against a 0 dBm LO's carrier at the five corners, into `doc/noise.csv` |
 
 ## Tools
 
