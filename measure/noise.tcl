@@ -184,6 +184,27 @@ proc noise::carrier {path} {
     return $amplitudes
 }
 
+# Extraction renumbers the core's resistors, so a core device is named with its nodes
+# from the extracted netlist that the run used, where the folder holds it
+proc noise::label {device folder} {
+    if {![regexp {^n\.xdut\.xcore\.(x\d+)\.nr1$} $device -> instance]} {
+        return $device
+    }
+    set path [file join $folder dut quad_core.sp]
+    if {![file readable $path]} {
+        return $device
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[string equal -nocase [lindex $line 0] $instance] && [lindex $line 4] eq "rppd"} {
+            return "$device ([lindex $line 1] to [lindex $line 2])"
+        }
+    }
+    return $device
+}
+
 # Figures of one corner's run folder, printed, and returned as a dict
 proc noise::corner {folder} {
     set i [analyse [read_print [file join $folder noise_i.txt]]]
@@ -208,12 +229,13 @@ proc noise::corner {folder} {
         wak::report $name $value
     }
     foreach share [lrange $shares 0 5] {
-        puts [format "IP-IN share of %-50s %5.1f %%" {*}$share]
+        lassign $share device percent
+        puts [format "IP-IN share of %-60s %5.1f %%" [label $device $folder] $percent]
     }
     foreach share [block_shares $shares] {
         puts [format "IP-IN share of block %-12s %5.1f %%" {*}$share]
     }
-    dict set figures largest [lindex $shares 0 0]
+    dict set figures largest [label [lindex $shares 0 0] $folder]
     dict set figures largest_pct [lindex $shares 0 1]
     return $figures
 }
