@@ -518,3 +518,119 @@ Drawn core
   ``benches/dut.inc``). The load alone thus explains the rise, and ending the routes 20 um
   from the middle gives 0.77 deg. The five dead samples came from the supply detector (see
   "Mismatch samples"), and since commit cd28e11 every sample starts.
+
+Additive noise at 3 GHz
+-----------------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+additive noise floor of the IP is an estimate from ``.noise`` at the operating point. It is
+a small-signal figure around that point with no LO swing. ``benches/blocks/noise.sp`` takes
+the noise of IP-IN and of QP-QN at 3 GHz with the floating 100 ohm LO port as the input, and
+then a 30 ns transient at a 0 dBm LO whose differential fundamental at 3 GHz is the carrier,
+as in the drive bench. ``make noise`` runs it on the extracted core at the five corners and
+``measure/noise.tcl`` writes ``doc/noise.csv``.
+
+The floor is the output density squared over the carrier's mean square, vn^2 / (A^2 / 2) in
+dBc/Hz. Additive noise falls half into AM and half into PM, so each is 3 dB under the floor.
+The input-referred density is referred to the EMF of the 100 ohm source, and the noise figure
+is taken against that source at 290 K.
+
+.. list-table:: Noise at 3 GHz, ``make noise`` at commit 37c14b8 (worst of IP-IN and QP-QN where two differ)
+   :header-rows: 1
+
+   * - corner
+     - output, IP-IN (nV/sqrt(Hz))
+     - input-referred (nV/sqrt(Hz))
+     - noise figure (dB)
+     - carrier amplitude, IP-IN (mV)
+     - floor (dBc/Hz)
+     - PM and AM each (dBc/Hz)
+   * - tt
+     - 8.63
+     - 19.6
+     - 23.8
+     - 375
+     - -149.8
+     - -152.8
+   * - ss_cold
+     - 8.31
+     - 17.8
+     - 23.0
+     - 398
+     - -150.6
+     - -153.6
+   * - ss_hot
+     - 9.58
+     - 22.7
+     - 25.1
+     - 357
+     - -148.4
+     - -151.4
+   * - ff_cold
+     - 7.62
+     - 16.7
+     - 22.4
+     - 392
+     - -151.2
+     - -154.2
+   * - ff_hot
+     - 8.80
+     - 21.2
+     - 24.5
+     - 354
+     - -149.1
+     - -152.1
+
+The worst floor is -148.4 dBc/Hz at ss_hot. QP-QN is within 0.04 nV/sqrt(Hz) and 1 mV of IP-IN
+at every corner.
+
+What dominates, as shares of the IP-IN noise power over the five corners:
+
+* The PPF gives 35 to 51 %. R4 of IP and of IN alone give 26 to 37 % and R3 of the same phases
+  4 to 8 %.
+* The input buffer gives 26 to 36 %, most of it from the pair's two sinks (14 to 26 %), then
+  RDEG (4 %), the pair (3 to 4 %) and RC (2 %).
+* The I drivers give 17 to 32 %, split about evenly between sinks and followers.
+* The termination gives about 2 % and the source 0.3 to 0.6 %. The bias gives under 0.1 %.
+
+Points met on the way:
+
+* KLU has no noise analysis in ngspice 45 ("not (yet) supported"). The default here is Sparse
+  1.3, and the deck sets ``sparse`` so that it never depends on the default. Every run's log
+  shows Sparse.
+* An ``R ... temp=16.85`` gave the noise of 317 K, at ``.temp`` 27 and -40 alike (a resistor
+  with ``temp=27`` gave 327 K), so its noise is taken 27 K above the instance temperature. ``dtemp`` behaves, and the legs of the source take ``dtemp={16.85 - tnode}``.
+  ``measure/noise.tcl`` fails a run whose source legs are more than 0.5 % off 4 k 290 K 50 ohm
+  times the gain, and every corner passes.
+* rppd (an r3_cmc OSDI device) does make thermal noise in ``.noise``. A single one of about
+  5 kohm driven from 1 kohm gave the 4 k T R density within 0.1 %.
+
+We checked the figures against hand estimates at tt:
+
+* The PPF's own noise is 4 k T times the real part of its output impedance. On the PPF alone
+  (schematic, the source stand-in of ``ppf_ac.sp`` and 8 fF loads) that is 914 ohm per side at
+  3 GHz, 3.89 nV/sqrt(Hz) per side and 5.5 nV/sqrt(Hz) differential. The PPF's devices give
+  5.7 nV/sqrt(Hz) at IP-IN in the whole circuit.
+* Each of the pair's sinks gives 2.66 nV/sqrt(Hz) at IP-IN, of which its collector shot noise
+  (31 pA/sqrt(Hz) at 3 mA) is 1.16. The rest is thermal noise of the base and emitter
+  resistances, which reaches the collector at the full gm because the sinks have no emitter
+  degeneration.
+* The pair's bases sit on the termination's taps, so the tap-to-VB_PAIR legs reach the bases
+  with three quarters of their noise voltage, and the outer legs and the source with a
+  quarter. With the termination at 300 K and the source at 290 K the divider gives the
+  termination 5.17 times the source's noise power, and the run gives 5.17.
+* The floor should equal kT at 290 K over the available LO power, plus the noise figure, plus
+  the compression of the carrier: -174.0 + 23.8 = -150.2 dBc/Hz against -149.8 dBc/Hz from the
+  run. The 0.4 dB between them is the carrier's shortfall at 0 dBm (375 mV against 394 mV from
+  the small-signal gain).
+
+What the estimate leaves out:
+
+* Every figure holds at the op point with no LO swing. At 0 dBm the pair, the followers and the
+  sinks swing over each cycle, so their shot noise is cyclostationary and noise near the LO's
+  harmonics folds onto the carrier. The buffer is 0.4 dB into compression there, so the
+  small-signal gains still hold roughly, but the folded part is not in these figures.
+* Only the white floor at 3 GHz is estimated. Close-in noise, such as flicker noise of the bias
+  upconverted by the swing, needs a periodic analysis.
+* The bias and the input buffer are schematics with estimated wire loads, as in every
+  whole-circuit row.

@@ -57,6 +57,8 @@ Every figure is the worst over the five corners (tt; ss_cold and ss_hot at 1.71 
 
 The image rejection computed from the small-signal imbalance and phase error is 44.8 dB with the worst of each taken together (0.013 dB and 0.65 deg), from the same run. At a 0 dBm LO the peak-to-peak imbalance is 0.22 dB at worst (ff_hot) and the least emitter-follower current 0.37 mA (ss_cold). The core passes DRC and LVS in the same run. The whole run of `.ci/run` took 2 min 25 s on 8 cores.
 
+The additive noise floor at 3 GHz is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. From `.noise` at the operating point, with no LO swing, against the carrier at a 0 dBm LO, it is -148.4 dBc/Hz at worst (ss_hot), half AM and half PM, with an output density of up to 9.6 nV/sqrt(Hz) on each differential pair and a noise figure of 25.1 dB against the 100 ohm source (`make noise` on the extracted core at commit 37c14b8, figures of every corner in `doc/noise.csv`).
+
 Outside CI, on the extracted core: `make crossings` met every row at x_slow_hv, x_fast_lv, x_rc_hi and x_rc_lo (commit cd28e11, the circuit and layout of this run), and `make supply-sweep` and `make forced-states` found no second state at the five corners (same commit). The figures are in `doc/design_review.rst`.
 
 ## Use
