@@ -9,7 +9,7 @@ Vcc vcc 0 {vdd}
 .options reltol=1e-4 method=gear rshunt=1e10 gmin=1e-11 sparse
 
 * LO PORT, FLOATING 100 OHM
-* Vlo is the input of the noise analysis and Blo the drive of lo.inc. Both legs are held
+* Vlo is the input of the noise analysis and Blo repeats the drive of lo.inc. Both legs are held
 * at 290 K through dtemp, because ngspice 45 gives a resistor with temp=T the noise of T + 27 K.
 Vlo lop_s lo_mid dc 0 ac 1
 Blo lo_mid lon_s v={lo_emf} * min(1, max(0, (time - lo_start) / 2n)) * sin(2 * pi * freq * (time - lo_start))
