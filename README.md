@@ -72,7 +72,7 @@ Run the tests (CI runs this through `.ci/run`):
 
     make test
 
-`make test` checks that generated files are current, draws the core, runs `signoff run` on `signoff/wakquad.toml` (the whole IP, five corners, 30 mismatch samples, planted faults) and on `signoff/quad_core.toml` (the drawn core: DRC, LVS, extraction and its own row), prints the open items of `signoff/pending`, and ends with the measurement tests (`N passed, N failed`).
+`make test` checks that generated files are current, draws the core, compiles the model with OpenVAF, runs `signoff run` on `signoff/wakquad.toml` (the whole IP, five corners, 30 mismatch samples, planted faults) and on `signoff/quad_core.toml` (the drawn core: DRC, LVS, extraction and its own row), prints the open items of `signoff/pending`, and ends with the measurement tests (`N passed, N failed`).
 
 Other targets, run outside CI:
 
@@ -85,6 +85,8 @@ Other targets, run outside CI:
 | `make supply-sweep` | the supply from 0 to 1.95 V and back at the five corners, with every snap and the hysteresis |
 | `make forced-states` | starts from a dead base line and from the helper held off, at 1.71 and 1.89 V at the five corners |
 | `make review` | block benches of the input buffer and the PPF |
+| `make model` | compiles `model/wakquad.va` into `build/wakquad.osdi` (`make test` does this too) |
+| `make datasheet-tables RUN=FOLDER` | writes `doc/datasheet_tables.rst` from a whole sign-off run in the clean clone FOLDER |
 | `make noise` | the additive noise at 3 GHz and its floor against a 0 dBm LO's carrier at the five corners, into `doc/noise.csv` |
 
 ## Tools
@@ -96,7 +98,8 @@ Other targets, run outside CI:
 | tclsh 8.6 (Debian `tcl`) | measurement scripts, generators and tests |
 | KLayout (the image's, with the kit's PCells) | draws the core (`layout/quad_core.py`) and its picture |
 | Magic and netgen (the image's) | DRC, extraction and LVS, run by signoff |
-| make, patch | the build and the planted faults |
+| OpenVAF (the image's) | compiles the Verilog-A model |
+| make, patch, git (Debian) | the build, the planted faults, and the commit that names a run in the datasheet |
 
 The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -106,9 +109,10 @@ The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 |---|---|
 | circuits/ | one SPICE subcircuit a block (`bias`, `input_buffer`, `ppf`, `driver`), the drawn core `quad_core` (PPF and both drivers) and the top level `wakquad` |
 | layout/ | the core's layout script, its capacitance report and its picture |
-| benches/ | the signoff benches (plain ngspice decks), their shared fixtures, and `blocks/` with the block benches run outside CI |
+| benches/ | the signoff benches (plain ngspice decks), their shared fixtures, `model/` with the model bench's block runs and command, and `blocks/` with the block benches run outside CI |
 | measure/ | Tcl scripts that turn each bench's tables into figures |
-| tools/ | the corner table, the block-bench runner, the crossings run, and the generators of `benches/hbt_probes.inc` and `benches/nodeset.inc` |
+| model/ | the Verilog-A model of the whole IP and the fit of its parameters |
+| tools/ | the corner table, the block-bench runner, the crossings run, the generators of `benches/hbt_probes.inc` and `benches/nodeset.inc`, and the datasheet tables' generator |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | measurement tests, their cases, and the planted faults |
-| doc/ | design notes, the design review, and the layout note with its picture |
+| doc/ | the datasheet, design notes, the design review, and the layout note with its picture |
