@@ -2,6 +2,7 @@
 # transistors. Each procedure takes the tables or text that a block run leaves and returns
 # numbers, or raises an error that says what is missing or out of shape.
 package provide fit 1.0
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure wak.tcl]
 
 namespace eval fit {
     variable pi [expr {acos(-1.0)}]
@@ -59,6 +60,20 @@ proc fit::number {text} {
     expr {$value * [dict get $scale $suffix]}
 }
 
+# The w and l of one device line, split into words: {w l}
+proc fit::size {words} {
+    set w ""
+    set l ""
+    foreach word $words {
+        regexp {^w=(.+)$} $word -> w
+        regexp {^l=(.+)$} $word -> l
+    }
+    if {$w eq "" || $l eq ""} {
+        error "fit: [lindex $words 0] has no w or l"
+    }
+    list [number $w] [number $l]
+}
+
 # The stage of a PPF net: 0 for the input, 1 to 3 for the stage nodes and 4 for the
 # outputs, in the extracted core's names (inp, xppf_ip1, ppf_ip) or the schematic's
 # (inp, ip1, ip); -1 for any other net
@@ -105,16 +120,7 @@ proc fit::ppf_from_netlist {path} {
                 error "fit: $first joins [lindex $words 1] and [lindex $words 2], which are no neighbouring PPF stages"
             }
             set which [expr {max($a, $b)}]
-            set w ""
-            set l ""
-            foreach word $words {
-                regexp {^w=(.+)$} $word -> w
-                regexp {^l=(.+)$} $word -> l
-            }
-            if {$w eq "" || $l eq ""} {
-                error "fit: $first has no w or l"
-            }
-            set size [list [number $w] [number $l]]
+            set size [size $words]
             if {[dict exists $sizes $kind$which]} {
                 lassign [dict get $sizes $kind$which] known count
                 if {abs([lindex $known 0] - [lindex $size 0]) > 1e-12 || abs([lindex $known 1] - [lindex $size 1]) > 1e-12} {
@@ -178,16 +184,7 @@ proc fit::collector_load {path} {
         if {"vcc" ni $nets || ("colp" ni $nets && "coln" ni $nets)} {
             continue
         }
-        set w ""
-        set l ""
-        foreach word $words {
-            regexp {^w=(.+)$} $word -> w
-            regexp {^l=(.+)$} $word -> l
-        }
-        if {$w eq "" || $l eq ""} {
-            error "fit: [lindex $words 0] has no w or l"
-        }
-        lappend found [list [number $w] [number $l]]
+        lappend found [size $words]
     }
     if {[llength $found] != 2} {
         error "fit: the input buffer has [llength $found] resistors from VCC to colp or coln, not 2"
@@ -252,13 +249,7 @@ proc fit::cmul {a b} {
 }
 
 proc fit::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set size [expr {$br * $br + $bi * $bi}]
-    if {$size == 0} {
-        error "fit: division by zero"
-    }
-    list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]
+    wak::ratio $a $b
 }
 
 proc fit::cmag {a} {

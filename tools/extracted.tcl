@@ -16,6 +16,12 @@ proc extracted::dut {root folder} {
     }
     file copy -force $netlist [file join $folder quad_core.sp]
 
+    return [retarget $root $folder [file join $folder wakquad.sp]]
+}
+
+# Writes FOLDER/dut.inc, a copy of benches/dut.inc that includes TOP in place of
+# circuits/wakquad.sp, and returns its path
+proc extracted::retarget {root folder top} {
     set handle [open [file join $root benches dut.inc]]
     set text [read $handle]
     close $handle
@@ -23,7 +29,7 @@ proc extracted::dut {root folder} {
         error "benches/dut.inc does not include ../circuits/wakquad.sp"
     }
     set handle [open [file join $folder dut.inc] w]
-    puts -nonewline $handle [string map [list ../circuits/wakquad.sp [file join $folder wakquad.sp]] $text]
+    puts -nonewline $handle [string map [list ../circuits/wakquad.sp $top] $text]
     close $handle
     return [file join $folder dut.inc]
 }

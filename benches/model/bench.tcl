@@ -9,6 +9,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root measure wak.tcl]
 source [file join $root model fit.tcl]
+source [file join $root tools extracted.tcl]
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -62,15 +63,9 @@ if {[catch {fit::subckt_text [file join $root circuits wakquad.sp] wakquad} wiri
 set handle [open [file join $run wakquad_top.sp] w]
 puts $handle "* The wiring of circuits/wakquad.sp, copied by benches/model/bench.tcl\n$wiring"
 close $handle
-set handle [open [file join $root benches dut.inc]]
-set text [read $handle]
-close $handle
-if {[string first ../circuits/wakquad.sp $text] < 0} {
-    fail "benches/dut.inc does not include ../circuits/wakquad.sp"
+if {[catch {extracted::retarget $root $run [file join $run wakquad_top.sp]} message]} {
+    fail $message
 }
-set handle [open [file join $run dut.inc] w]
-puts -nonewline $handle [string map [list ../circuits/wakquad.sp [file join $run wakquad_top.sp]] $text]
-close $handle
 
 # Runs benches/model/NAME.sp in the run folder; fails on an error, on a missing table or
 # when the operating point came from the transient fallback
