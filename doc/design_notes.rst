@@ -546,9 +546,18 @@ resistor alone. Its gain at 3 GHz lies within 0.02 dB of the transistors' at eve
 * With the drivers' input conductance as a constant fitted at 3 GHz (-26 uS at tt), the model
   read 0.6 to 0.76 dB high at 0.5 GHz and 0.25 dB low at 6 GHz (the bench at the five corners
   before commit d42e9a6). A follower into a capacitance has a negative input conductance that
-  grows as the square of frequency, because its beta falls as 1/f. Written as
-  ``k_drv ddt(ddt(V))``, it brings the error at tt to +0.10 dB at 0.5 GHz, -0.004 dB at 3 GHz
-  and +0.22 dB at 6 GHz.
+  grows with frequency, because its beta falls as 1/f. Written as ``k_drv ddt(ddt(V))``, a
+  conductance that goes as the square of frequency, it brought the error at tt to +0.10 dB at
+  0.5 GHz, -0.004 dB at 3 GHz, +0.22 dB at 6 GHz and +0.53 dB at 8 GHz (commit d42e9a6). The
+  core's run shows why it still ran high: from 3 to 6 GHz the followers' input capacitance
+  rises from 4.82 to 5.36 fF and the conductance grows more slowly than the square.
+* The drivers' input is now the follower's own: c_out to ground and c_pi from the base to the
+  follower's output, which lags the base. Both come from the input admittance and the
+  follower's gain at 3 GHz (4.59 and 8.14 fF at tt), and the bootstrapped c_pi predicts
+  5.44 fF and -95 uS at 6 GHz against the core's 5.36 fF and -87 uS. The model's gain now lies
+  within 0.16 dB of the transistors' from 0.5 to 8 GHz at every corner, and within 0.02 dB at
+  3 GHz (``signoff sim`` of the model bench at the five corners, on the tree after commit
+  3b6f4f2).
 
 Additive noise at 3 GHz
 -----------------------

@@ -412,6 +412,22 @@ proc fit::shunt_cg {admittance omega} {
     list [expr {$im / $omega}] $re
 }
 
+# A follower's input: c_out to ground and c_pi from its base to its emitter, which follows
+# the base by the ratio gain. From the admittance at the base, at omega: {c_out c_pi}
+proc fit::bootstrapped {admittance gain omega} {
+    lassign $admittance re im
+    lassign $gain gre gim
+    if {$gim >= 0 || $re >= 0} {
+        error "fit: a follower whose emitter does not lag its base (gain $gre ${gim}j) or whose input conductance is not negative ($re S) has no bootstrapped capacitance"
+    }
+    set c_pi [expr {$re / ($omega * $gim)}]
+    set c_out [expr {$im / $omega - $c_pi * (1.0 - $gre)}]
+    if {$c_out < 0} {
+        error "fit: the follower's input leaves a negative capacitance to ground ($c_out F)"
+    }
+    list $c_out $c_pi
+}
+
 # WORST GAP
 # The largest magnitude of the differences between two lists taken pairwise, as the model's
 # gain minus the transistors' at I and at Q

@@ -76,12 +76,12 @@ module wakquad(LOP, LON, IP, IN, QP, QN, VCC, VSS);
     parameter real cn2 = 0 from [0:inf);
     parameter real cn3 = 0 from [0:inf);
 
-    // DRIVERS: each PPF output carries c_out (wiring and the EF's input capacitance) and the
-    // EF's input conductance, -k_drv omega^2: a follower into a capacitance shows a negative
-    // input resistance, which falls as the square of frequency because its beta falls as
-    // 1/f; each output is a_drv times its base swing behind r_drv, v_odrop below VCC at rest
+    // DRIVERS: each PPF output carries c_out to VSS (wiring and the EF's base-collector
+    // capacitance) and c_pi to its own output (the EF's base-emitter capacitance, bootstrapped
+    // by the follower, whose lag gives the negative input conductance of a follower into a
+    // capacitance); each output is a_drv times its base swing behind r_drv, v_odrop below VCC
     parameter real c_out = 5f from [0:inf);      // F
-    parameter real k_drv = 0;                    // S s^2
+    parameter real c_pi = 0 from [0:inf);        // F
     parameter real a_drv = 0.95 from (0:inf);
     parameter real r_drv = 30 from (0:inf);      // ohm
     parameter real v_odrop = 0.9;                // V
@@ -129,10 +129,10 @@ module wakquad(LOP, LON, IP, IN, QP, QN, VCC, VSS);
         `STAGE(ip3, qp3, in3, qn3, pip, pqp, pin, pqn, r4, c4, c_out)
 
         // DRIVERS
-        I(pip, VCC) <+ k_drv * ddt(ddt(V(pip, VCC)));
-        I(pin, VCC) <+ k_drv * ddt(ddt(V(pin, VCC)));
-        I(pqp, VCC) <+ k_drv * ddt(ddt(V(pqp, VCC)));
-        I(pqn, VCC) <+ k_drv * ddt(ddt(V(pqn, VCC)));
+        I(pip, IP) <+ c_pi * ddt(V(pip, IP));
+        I(pin, IN) <+ c_pi * ddt(V(pin, IN));
+        I(pqp, QP) <+ c_pi * ddt(V(pqp, QP));
+        I(pqn, QN) <+ c_pi * ddt(V(pqn, QN));
         I(IP, VCC) <+ (V(IP, VCC) + v_odrop - a_drv * (V(pip, VCC) + v_pdrop)) / r_drv;
         I(IN, VCC) <+ (V(IN, VCC) + v_odrop - a_drv * (V(pin, VCC) + v_pdrop)) / r_drv;
         I(QP, VCC) <+ (V(QP, VCC) + v_odrop - a_drv * (V(pqp, VCC) + v_pdrop)) / r_drv;

@@ -129,6 +129,20 @@ test shunt-inductive {an inductive admittance has no shunt capacitance} -body {
     fit::shunt_cg {1e-3 -1e-4} 1e10
 } -returnCodes error -match glob -result {*inductive*}
 
+test bootstrapped-known {c_out and c_pi come back from a follower's input admittance} -body {
+    set omega [expr {2 * acos(-1) * 3e9}]
+    set angle [expr {-15.0 * acos(-1) / 180}]
+    set gain [list [expr {0.95 * cos($angle)}] [expr {0.95 * sin($angle)}]]
+    set across [fit::cmul [list 0.0 [expr {$omega * 8e-15}]] [fit::csub {1.0 0.0} $gain]]
+    set admittance [fit::cadd [list 0.0 [expr {$omega * 4.6e-15}]] $across]
+    lassign [fit::bootstrapped $admittance $gain $omega] c_out c_pi
+    list [near $c_out 4.6e-15 1e-9] [near $c_pi 8e-15 1e-9]
+} -result {1 1}
+
+test bootstrapped-leading {an emitter that leads its base is refused} -body {
+    fit::bootstrapped {-1e-5 1e-4} {0.95 0.1} 1e10
+} -returnCodes error -match glob -result {*does not lag*}
+
 # WORST GAP
 
 test gap-model-above {the larger gap is taken when the model is above at Q} -body {

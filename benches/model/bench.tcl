@@ -252,9 +252,8 @@ set stage3 [list [lindex [wak::column $ac xdut.xcore.xppf_ip3] $row] [lindex [wa
 set lagging [list [lindex [wak::column $ac xdut.xcore.xppf_qp3] $row] [lindex [wak::column $ac xdut.xcore.xppf_qp3.im] $row]]
 set delivered [fit::cadd [fit::cdiv [fit::csub $stage3 $output_node] [list [dict get $params r4] 0.0]] \
         [fit::cmul [list 0.0 [expr {$omega * [dict get $params c4]}]] [fit::csub $lagging $output_node]]]
-lassign [try {fit::shunt_cg [fit::cdiv $delivered $output_node] $omega}] c_out g_drv
-# the follower's input conductance goes as -k_drv omega^2
-set k_drv [expr {-$g_drv / ($omega * $omega)}]
+set emitter [list [lindex [wak::column $ac ip] $row] [lindex [wak::column $ac ip.im] $row]]
+lassign [try {fit::bootstrapped [fit::cdiv $delivered $output_node] [fit::cdiv $emitter $output_node] $omega}] c_out c_pi
 set measured [try {fit::cdiv [diff $zout ip in $row] {2.0 0.0}}]
 set follower [try {fit::cdiv {1.0 0.0} [fit::csub [fit::cdiv {1.0 0.0} $measured] [list 0.0 [expr {$omega * $load}]]]}]
 set r_drv [lindex $follower 0]
@@ -265,7 +264,7 @@ set mixer [list 0.0 [expr {-1.0 / ($omega * $load)}]]
 set loaded [try {fit::cdiv [diff $ac ip in $row] [diff $ac xdut.xcore.ppf_ip xdut.xcore.ppf_in $row]}]
 set a_drv [expr {[fit::cmag $loaded] * [fit::cmag [fit::cadd $mixer [list $r_drv 0.0]]] / [fit::cmag $mixer]}]
 dict set params c_out $c_out
-dict set params k_drv $k_drv
+dict set params c_pi $c_pi
 dict set params r_drv $r_drv
 dict set params a_drv $a_drv
 dict set params v_pdrop [expr {[value $op vcc_v] - [value $op ppf_dc_v]}]
