@@ -554,10 +554,11 @@ resistor alone. Its gain at 3 GHz lies within 0.02 dB of the transistors' at eve
 * The drivers' input is now the follower's own: c_out to ground and c_pi from the base to the
   follower's output, which lags the base. Both come from the input admittance and the
   follower's gain at 3 GHz (4.59 and 8.14 fF at tt), and the bootstrapped c_pi predicts
-  5.44 fF and -95 uS at 6 GHz against the core's 5.36 fF and -87 uS. The model's gain now lies
-  within 0.16 dB of the transistors' from 0.5 to 8 GHz at every corner, and within 0.02 dB at
-  3 GHz (``signoff sim`` of the model bench at the five corners, on the tree after commit
-  3b6f4f2).
+  5.44 fF and -95 uS at 6 GHz against the core's 5.36 fF and -87 uS. The follower's gain
+  a_drv is then solved with the current that c_pi feeds into its output. The model's gain lies
+  within 0.03 dB of the transistors' at 3 GHz and within 0.19 dB from 0.5 to 8 GHz at every
+  corner, the largest at 0.5 GHz and ss_hot (``signoff sim`` of the model bench at the five
+  corners, on the tree of the commit that brought the follower's gain into this form).
 
 Additive noise at 3 GHz
 -----------------------

@@ -260,9 +260,11 @@ set r_drv [lindex $follower 0]
 if {$r_drv <= 0} {
     fail "the drivers' output impedance $follower ohm has no positive resistance"
 }
-set mixer [list 0.0 [expr {-1.0 / ($omega * $load)}]]
+# the output node sums a_drv v_b / r_drv and the current through c_pi into 1 / r_drv and
+# the mixer's load with c_pi
 set loaded [try {fit::cdiv [diff $ac ip in $row] [diff $ac xdut.xcore.ppf_ip xdut.xcore.ppf_in $row]}]
-set a_drv [expr {[fit::cmag $loaded] * [fit::cmag [fit::cadd $mixer [list $r_drv 0.0]]] / [fit::cmag $mixer]}]
+set node [list [expr {1.0 / $r_drv}] [expr {$omega * ($load + $c_pi)}]]
+set a_drv [expr {$r_drv * [fit::cmag [fit::csub [fit::cmul $loaded $node] [list 0.0 [expr {$omega * $c_pi}]]]]}]
 dict set params c_out $c_out
 dict set params c_pi $c_pi
 dict set params r_drv $r_drv
