@@ -558,7 +558,7 @@ resistor alone. Its gain at 3 GHz lies within 0.02 dB of the transistors' at eve
   a_drv is then solved with the current that c_pi feeds into its output. The model's gain lies
   within 0.03 dB of the transistors' at 3 GHz and within 0.19 dB from 0.5 to 8 GHz at every
   corner, the largest at 0.5 GHz and ss_hot (``signoff sim`` of the model bench at the five
-  corners, on the tree of the commit that brought the follower's gain into this form).
+  corners, commit 5c60591).
 
 Additive noise at 3 GHz
 -----------------------
