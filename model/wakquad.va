@@ -29,6 +29,12 @@
     I(in1, VSS) <+ (cn) * ddt(V(in1, VSS)); \
     I(qn1, VSS) <+ (cn) * ddt(V(qn1, VSS));
 
+// One emitter follower with its sink's current limit: the load current from VCC into out
+// for the drive d of its Thevenin source, with i = sink (exp(V(w)) - 1)
+`define FOLLOWER(w, out, d, r, sink) \
+    I(w) <+ nvt * V(w) + ((r) - nvt / (sink)) * (sink) * (limexp(V(w)) - 1) - (d); \
+    I(VCC, out) <+ (sink) * (limexp(V(w)) - 1);
+
 module wakquad(LOP, LON, IP, IN, QP, QN, VCC, VSS);
     inout LOP, LON, IP, IN, QP, QN, VCC, VSS;
     electrical LOP, LON, IP, IN, QP, QN, VCC, VSS;
@@ -39,6 +45,7 @@ module wakquad(LOP, LON, IP, IN, QP, QN, VCC, VSS);
     electrical inp, inn;             // PPF input, after the coupling capacitors
     electrical ip1, qp1, in1, qn1, ip2, qp2, in2, qn2, ip3, qp3, in3, qn3;
     electrical pip, pqp, pin, pqn;   // PPF outputs, the driver bases
+    electrical wp, wn, wip, win, wqp, wqn;  // state of each follower
 
     // INPUT
     parameter real r_term = 25 from (0:inf);     // each of the four termination resistors, ohm
@@ -55,9 +62,13 @@ module wakquad(LOP, LON, IP, IN, QP, QN, VCC, VSS);
     parameter real v_nl = 0.052 from (0:inf);    // 2 n V_T, V
 
     // PRE-EFS: a_pre times the collector swing behind r_pre, through c_pre into the PPF,
-    // whose input is held r_pbias from its DC level v_pdrop below VCC
+    // whose input is held r_pbias from its DC level v_pdrop below VCC. An emitter can sink no
+    // more than its own sink's current i_pre: the load current i for a drive d obeys
+    // d = n V_T ln(1 + i / i_pre) + (r_pre - n V_T / i_pre) i, with the pair's n V_T (v_nl / 2),
+    // which is d / r_pre in small signal.
     parameter real a_pre = 0.95 from (0:inf);
     parameter real r_pre = 15 from (0:inf);      // ohm
+    parameter real i_pre = 6m from (0:inf);      // A
     parameter real c_pre = 6p from (0:inf);      // F
     parameter real r_pbias = 5k from (0:inf);    // ohm
     parameter real v_pdrop = 0.03;               // V
@@ -84,12 +95,14 @@ module wakquad(LOP, LON, IP, IN, QP, QN, VCC, VSS);
     parameter real c_pi = 0 from [0:inf);        // F
     parameter real a_drv = 0.95 from (0:inf);
     parameter real r_drv = 30 from (0:inf);      // ohm
+    parameter real i_drv = 1.5m from (0:inf);    // A, each sink, limiting as i_pre does
     parameter real v_odrop = 0.9;                // V
 
     // SUPPLY
     parameter real i_dd = 25.5m from [0:inf);    // A, at rest
 
-    real x;
+    real x, nvt;
+
 
     analog begin
         // INPUT
@@ -106,6 +119,7 @@ module wakquad(LOP, LON, IP, IN, QP, QN, VCC, VSS);
         // PAIR: the current through u is zero only where the law holds, so the solver
         // keeps V(u) = atanh(x); x = tanh(V(u)) stays within -1 and 1 at any drive
         x = tanh(V(u));
+        nvt = v_nl / 2;
         I(u) <+ v_lin * x + v_nl * V(u) - V(tapp, tapn);
         I(VCC, colp) <+ V(VCC, colp) / r_c + c_c * ddt(V(VCC, colp));
         I(VCC, coln) <+ V(VCC, coln) / r_c + c_c * ddt(V(VCC, coln));
@@ -113,8 +127,8 @@ module wakquad(LOP, LON, IP, IN, QP, QN, VCC, VSS);
         I(coln, VSS) <+ i_q * (1 + x);
 
         // PRE-EFS AND PPF INPUT COUPLING
-        I(efp, VCC) <+ (V(efp, VCC) - a_pre * V(colp, VCC)) / r_pre;
-        I(efn, VCC) <+ (V(efn, VCC) - a_pre * V(coln, VCC)) / r_pre;
+        `FOLLOWER(wp, efp, a_pre * V(colp, VCC) - V(efp, VCC), r_pre, i_pre)
+        `FOLLOWER(wn, efn, a_pre * V(coln, VCC) - V(efn, VCC), r_pre, i_pre)
         I(efp, inp) <+ c_pre * ddt(V(efp, inp));
         I(efn, inn) <+ c_pre * ddt(V(efn, inn));
         I(inp, VCC) <+ (V(inp, VCC) + v_pdrop) / r_pbias;
@@ -133,12 +147,13 @@ module wakquad(LOP, LON, IP, IN, QP, QN, VCC, VSS);
         I(pin, IN) <+ c_pi * ddt(V(pin, IN));
         I(pqp, QP) <+ c_pi * ddt(V(pqp, QP));
         I(pqn, QN) <+ c_pi * ddt(V(pqn, QN));
-        I(IP, VCC) <+ (V(IP, VCC) + v_odrop - a_drv * (V(pip, VCC) + v_pdrop)) / r_drv;
-        I(IN, VCC) <+ (V(IN, VCC) + v_odrop - a_drv * (V(pin, VCC) + v_pdrop)) / r_drv;
-        I(QP, VCC) <+ (V(QP, VCC) + v_odrop - a_drv * (V(pqp, VCC) + v_pdrop)) / r_drv;
-        I(QN, VCC) <+ (V(QN, VCC) + v_odrop - a_drv * (V(pqn, VCC) + v_pdrop)) / r_drv;
+        `FOLLOWER(wip, IP, a_drv * (V(pip, VCC) + v_pdrop) - V(IP, VCC) - v_odrop, r_drv, i_drv)
+        `FOLLOWER(win, IN, a_drv * (V(pin, VCC) + v_pdrop) - V(IN, VCC) - v_odrop, r_drv, i_drv)
+        `FOLLOWER(wqp, QP, a_drv * (V(pqp, VCC) + v_pdrop) - V(QP, VCC) - v_odrop, r_drv, i_drv)
+        `FOLLOWER(wqn, QN, a_drv * (V(pqn, VCC) + v_pdrop) - V(QN, VCC) - v_odrop, r_drv, i_drv)
 
-        // SUPPLY: the pair's 2 i_q already flows from VCC through r_c
+        // SUPPLY: the pair's 2 i_q already flows from VCC through r_c, and the followers'
+        // signal currents from VCC into their loads
         I(VCC, VSS) <+ i_dd - 2 * i_q;
     end
 endmodule

@@ -273,9 +273,22 @@ dict set params v_pdrop [expr {[value $op vcc_v] - [value $op ppf_dc_v]}]
 dict set params v_odrop [expr {[value $op vcc_v] - [value $op out_dc_v]}]
 
 # Supply: the bias on its own supply, and the buffer and the core on theirs, at rest in the
-# buffer's run, which holds all three
+# buffer's run, which holds all three. The four drivers take the core's supply current, and
+# the two pre-EFs what is left of the buffer's once the pair's is taken off.
 set buffer_op [table buffer_op.dat]
+set core_current [value $op core_a]
 dict set params i_dd [expr {[value $buffer_op supply_a] + [value $buffer_op bias_a]}]
+dict set params i_drv [expr {$core_current / 4.0}]
+set pre [expr {([value $buffer_op supply_a] - $core_current - 2.0 * [dict get $params i_q]) / 2.0}]
+if {$pre <= 0} {
+    fail "the pre-EFs are left no current ($pre A) once the pair and the core are taken off"
+}
+dict set params i_pre $pre
+foreach {name sink} {r_pre i_pre r_drv i_drv} {
+    if {[dict get $params $name] <= [dict get $params v_nl] / 2.0 / [dict get $params $sink]} {
+        fail "$name of [dict get $params $name] ohm is below the junction's own n V_T / $sink, so the follower has no series resistance"
+    }
+}
 
 # MODEL RUN
 set handle [open [file join $run model.inc] w]
