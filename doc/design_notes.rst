@@ -560,6 +560,17 @@ resistor alone. Its gain at 3 GHz lies within 0.02 dB of the transistors' at eve
   corner, the largest at 0.5 GHz and ss_hot (``signoff sim`` of the model bench at the five
   corners, commit 5c60591).
 
+* With linear followers the model's input P1dB at 6 GHz read 0.5 to 0.9 dB above the
+  transistors' p1db bench at every corner (the model sweeps' comparison at commit 936342a of
+  their branch), because only the pair compressed. At 6 GHz a driver needs about 1.1 mA of
+  peak current into its 150 fF load against a 1.5 mA sink, and a pre-EF 4.7 mA into the PPF
+  against 6 mA, so the followers compress too. An exponential limit with r times the sink
+  current as its knee (93 mV for a driver) compressed too early, 0.13 to 0.58 dB below the
+  transistors. Each follower now obeys d = n V_T ln(1 + i / I_sink) + (r - n V_T / I_sink) i,
+  with the pair's fitted n V_T and each sink's current from the block runs, and reads 2.39 to
+  3.07 dBm against the transistors' 2.06 to 2.69 dBm, 0.33 to 0.44 dB above them (a 6 GHz drive
+  ramp in the p1db bench's steps on the model fitted at each corner, commit 32e59d3).
+
 Additive noise at 3 GHz
 -----------------------
 
