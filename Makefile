@@ -7,7 +7,8 @@ PDK_ROOT ?= /opt/pdk
 BENCHES := sparam quadrature drive p1db powerup model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated test unit tt blocks review supply-sweep forced-states crossings clean layout layout-report picture model
+.PHONY: all generated check-generated test unit tt blocks review supply-sweep forced-states crossings clean layout layout-report picture model \
+	model-fits sweep-frequency sweep-drive sweep-compare sweep-plots
 
 all: generated
 
@@ -110,6 +111,48 @@ forced-states: layout-report
 # The four crossings that the signed-off corners leave out, whole circuit and input buffer
 crossings: layout-report
 	$(TCLSH) tools/crossings.tcl
+
+# MODEL SWEEPS, OUTSIDE CI
+# Each target writes its results into doc/sweeps with the commit that it ran on, and a
+# failed run is written down there as well before the target fails.
+FITS := build/model-fits/spec/model
+SWEEP_JOBS ?= 2
+comma := ,
+empty :=
+space := $(empty) $(empty)
+SWEEP_CORNERS = $(subst $(space),$(comma),$(CORNERS))
+LO_FREQUENCIES := 1.5e9 2e9 2.5e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9
+LO_LEVELS := $(shell seq -20 10)
+SWEEPRUN := $(TCLSH) tools/sweeprun.tcl -jobs $(SWEEP_JOBS)
+
+model-fits: layout model
+	@mkdir -p doc/sweeps
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) model --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/model-fits || status=1; \
+	$(TCLSH) measure/model_fits.tcl $(FITS) doc/sweeps $(CORNERS) || status=1; \
+	exit $$status
+
+sweep-frequency: model-fits
+	@status=0; \
+	$(SWEEPRUN) benches/sweeps/frequency.sp $(FITS) build/sweeps/frequency $(CORNERS) || status=1; \
+	$(TCLSH) measure/frequency_sweep.tcl build/sweeps/frequency $(FITS) doc/sweeps $(CORNERS) || status=1; \
+	exit $$status
+
+sweep-drive: model-fits
+	@status=0; \
+	$(SWEEPRUN) -frequencies "$(LO_FREQUENCIES)" -levels "$(LO_LEVELS)" benches/sweeps/drive.sp $(FITS) build/sweeps/drive $(CORNERS) || status=1; \
+	$(TCLSH) measure/drive_sweep.tcl build/sweeps/drive doc/sweeps "$(LO_FREQUENCIES)" "$(LO_LEVELS)" $(CORNERS) || status=1; \
+	exit $$status
+
+# The transistors' p1db and drive benches beside the model's drive sweep
+sweep-compare: sweep-drive
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) p1db drive --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/sweep-transistors || status=1; \
+	$(TCLSH) measure/transistor_compare.tcl build/sweep-transistors/spec build/sweeps/drive doc/sweeps $(CORNERS) || status=1; \
+	exit $$status
+
+sweep-plots:
+	gnuplot tools/sweep_plots.gp
 
 clean:
 	rm -rf build
