@@ -118,7 +118,7 @@ proc sweeps::write {path lines} {
 proc sweeps::row {format values} {
     set fields {}
     foreach value $values {
-        if {[string is double -strict $value]} {
+        if {[string is double -strict $value] && ![string match -nocase *nan* $value]} {
             lappend fields [format $format $value]
         } else {
             lappend fields [format %10s NaN]

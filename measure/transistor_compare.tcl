@@ -44,6 +44,9 @@ set curves [concat $head [list \
 set points [concat $head [list \
     "# Input P1dB at 6 GHz, one row a corner: [join $corners {, }]." \
     "# frequency_ghz model_dbm transistors_dbm"]]
+set zero [concat $head [list \
+    "# The drive bench at 0 dBm, model fitted at each corner against the transistors." \
+    "# One block a corner: [join $corners {, }]."]]
 set summary [concat $head [list ""]]
 set p1db_rows {}
 set gain_rows {}
@@ -116,8 +119,13 @@ foreach corner $corners {
     }
 
     # DRIVE BENCH AT 0 DBM
+    if {[llength $zero] > [llength $head] + 2} {
+        lappend zero "" ""
+    }
+    lappend zero "# $corner" "# frequency_ghz model_zero_crossing_error_deg transistors_zero_crossing_error_deg model_phase_error_deg transistors_phase_error_deg model_gain_i_db transistors_gain_i_db"
     if {[catch {printed [file join $transistor_runs drive $corner post.log] zero_crossing_error_max_deg} worst]} {
         lappend failed "$corner, drive: $worst"
+        lappend zero [sweeps::row %9.4f [lrepeat 7 NaN]]
         continue
     }
     set margin [expr {$zero_limit - $worst}]
@@ -127,6 +135,7 @@ foreach corner $corners {
             set ours [sweeps::drive_figures [wak::read_table [file join $model_runs $corner $name drive_0.dat]] $frequency 0]
         } message]} {
             lappend failed "$corner, drive at $name: $message"
+            lappend zero [sweeps::row %9.4f [list [expr {$frequency / 1e9}] NaN NaN NaN NaN NaN NaN]]
             continue
         }
         set printed_delay [printed [file join $transistor_runs drive $corner post.log] zero_crossing_delay_${name}_deg]
@@ -136,6 +145,8 @@ foreach corner $corners {
         }
         set ours_zero [dict get $ours zero_crossing_error_deg]
         set gap [expr {[dict get $ours gain_i_db] - [dict get $theirs gain_i_db]}]
+        lappend zero [sweeps::row %9.4f [list [expr {$frequency / 1e9}] $ours_zero $theirs_zero \
+            [dict get $ours phase_error_deg] [dict get $theirs phase_error_deg] [dict get $ours gain_i_db] [dict get $theirs gain_i_db]]]
         lappend drive_rows [format "%-8s %4g %+9.2f %+9.2f %+9.2f %+9.2f %+9.2f %+9.2f %6.2f" $corner [expr {$frequency / 1e9}] \
             $gap [dict get $ours phase_error_deg] [dict get $theirs phase_error_deg] \
             $ours_zero $theirs_zero [expr {$ours_zero - $theirs_zero}] $margin]
@@ -168,6 +179,7 @@ if {[llength $failed]} {
 
 sweeps::write [file join $outdir compression_6g.dat] $curves
 sweeps::write [file join $outdir p1db_6g.dat] $points
+sweeps::write [file join $outdir drive_0dbm.dat] $zero
 sweeps::write [file join $outdir transistors.txt] $summary
 puts [join $summary \n]
 exit [expr {[llength $failed] > 0}]

@@ -132,4 +132,10 @@ test largest-empty {nothing to choose from is refused} -body {
     sweeps::largest {}
 } -returnCodes error -match glob -result {*nothing*}
 
+# RESULTS FILES
+
+test row-missing-figure {a missing figure is written as NaN, the rest in fixed columns} -body {
+    sweeps::row %7.2f {1.5 NaN -0.126}
+} -result {   1.50        NaN   -0.13}
+
 cleanupTests
