@@ -8,7 +8,7 @@ shown = "1.5 3 6"
 colour(k) = word(colours, k + 1)
 corner(k) = word(corners, k + 1)
 
-set terminal pngcairo size 640,400 font "sans,9" linewidth 1.2
+set terminal pngcairo size 640,400 font "sans,9" linewidth 1.2 noenhanced
 set grid lc rgb "#dddddd"
 set key bottom left font ",8" spacing 0.9 samplen 2
 set style data lines
@@ -82,17 +82,20 @@ unset multiplot
 set key bottom left
 
 # IMAGE REJECTION OVER FREQUENCY AND DRIVE
+# Thinner lines and no grid keep this picture under 60 kB
+set terminal pngcairo size 640,400 font "sans,9" linewidth 1.0 noenhanced
 set output dir."/image_rejection.png"
 set multiplot layout 1,2 title "Image rejection from the imbalance and phase error of the fundamental"
 set title "over frequency, small signal"
 set xlabel "LO frequency (GHz)"
 set ylabel "image rejection (dB)"
 set xrange [0.5:8]
-set yrange [10:90]
+set yrange [10:80]
 set key bottom center
+unset grid
 plot for [k=0:4] dir."/frequency.dat" index k using 1:6 lc rgb colour(k) title corner(k), \
      for [k=0:4] dir."/frequency_reference.dat" index k using 1:11 with points pt 7 ps 0.5 lc rgb colour(k) notitle
-set title "over drive, 1.5 (solid), 3 (dashed) and 6 GHz (dotted)"
+set title "over drive, 1.5, 3 and 6 GHz (solid, dashed, dotted)"
 set xlabel "LO power (dBm)"
 set ylabel ""
 set xrange [-20:10]
