@@ -95,10 +95,11 @@ set key bottom center
 unset grid
 plot for [k=0:4] dir."/frequency.dat" index k using 1:6 lc rgb colour(k) title corner(k), \
      for [k=0:4] dir."/frequency_reference.dat" index k using 1:11 with points pt 7 ps 0.5 lc rgb colour(k) notitle
-set title "over drive, 1.5, 3 and 6 GHz (solid, dashed, dotted)"
+set title "over drive, 1.5/3/6 GHz solid/dashed/dotted"
 set xlabel "LO power (dBm)"
 set ylabel ""
 set xrange [-20:10]
+set yrange [10:90]
 unset key
 plot for [k=0:4] for [f=0:2] dir."/drive.dat" index 3*k+f using 1:9 dt f+1 lc rgb colour(k)
 unset multiplot
