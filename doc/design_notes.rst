@@ -518,3 +518,23 @@ Drawn core
   ``benches/dut.inc``). The load alone thus explains the rise, and ending the routes 20 um
   from the middle gives 0.77 deg. The five dead samples came from the supply detector (see
   "Mismatch samples"), and since commit cd28e11 every sample starts.
+
+Model sweeps
+------------
+
+The fitted model agrees with the transistors on the small-signal gain within 0.30 dB over
+1.5 to 6 GHz and within 0.02 dB at 3 GHz, where it is fitted, at all five corners. Above the
+band it rolls off too little, up to +0.67 dB at 8 GHz at ss_hot (``make sweep-frequency`` at
+commit 18257a5). The figures and pictures are in ``doc/sweeps.rst``.
+
+* Its input P1dB at 6 GHz reads 0.51 to 0.93 dB above the transistors' ``p1db`` bench at every
+  corner (``make sweep-compare`` at commit 18257a5), while the zero-crossing delay at 0 dBm
+  agrees within 0.5 degree. The model's P1dB is flat over frequency, and the transistors'
+  is not. Their ``p1db`` deck at tt gives 2.74, 2.70 and 2.31 dBm at 1.5, 3 and 6 GHz,
+  against 3.03 dBm on the model at all three (copies of the deck at 1.5 and 3 GHz, circuits
+  as at commit 18257a5). The followers are linear in the model, and the pre-EFs' current into
+  the filter's input rises with frequency, which is the likely cause of the part that grows
+  towards 6 GHz. No fix is made here, and the model's P1dB over frequency is an upper bound.
+* Before the drive sweep we ran the model at tt at 6 GHz for 20 ns at -20, 0 and +8 dBm. The
+  amplitude and phase error of the fundamental were settled to five digits from 4 ns on, 1 ns
+  after the envelope, so every level of the sweep keeps 5 to 9 ns.

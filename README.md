@@ -57,7 +57,7 @@ Every figure is the worst over the five corners (tt; ss_cold and ss_hot at 1.71 
 
 The image rejection computed from the small-signal imbalance and phase error is 44.8 dB with the worst of each taken together (0.013 dB and 0.65 deg), from the same run. At a 0 dBm LO the peak-to-peak imbalance is 0.22 dB at worst (ff_hot) and the least emitter-follower current 0.37 mA (ss_cold). The core passes DRC and LVS in the same run. The whole run of `.ci/run` took 2 min 25 s on 8 cores.
 
-Outside CI, on the extracted core: `make crossings` met every row at x_slow_hv, x_fast_lv, x_rc_hi and x_rc_lo (commit cd28e11, the circuit and layout of this run), and `make supply-sweep` and `make forced-states` found no second state at the five corners (same commit). The figures are in `doc/design_review.rst`.
+Outside CI, on the extracted core: `make crossings` met every row at x_slow_hv, x_fast_lv, x_rc_hi and x_rc_lo (commit cd28e11, the circuit and layout of this run), and `make supply-sweep` and `make forced-states` found no second state at the five corners (same commit). The figures are in `doc/design_review.rst`. The long sweeps on the fitted model and their disagreements with the transistors are in `doc/sweeps.rst` (`make sweep-frequency sweep-compare` at commit 18257a5).
 
 ## Use
 
@@ -82,6 +82,11 @@ Other targets, run outside CI:
 | `make supply-sweep` | the supply from 0 to 1.95 V and back at the five corners, with every snap and the hysteresis |
 | `make forced-states` | starts from a dead base line and from the helper held off, at 1.71 and 1.89 V at the five corners |
 | `make review` | block benches of the input buffer and the PPF |
+| `make model-fits` | the model bench at the five corners, into `build/model-fits` |
+| `make sweep-frequency` | the fitted model from 0.5 to 8 GHz against the transistors' small-signal table |
+| `make sweep-drive` | the fitted model from -20 to +10 dBm at 1.5 to 6 GHz, with P1dB over frequency |
+| `make sweep-compare` | the transistors' `p1db` and `drive` benches beside the model's drive sweep |
+| `make sweep-plots` | redraws the pictures in `doc/sweeps/` from its tables |
 
 ## Tools
 
@@ -90,6 +95,7 @@ Other targets, run outside CI:
 | ngspice 45 | every simulation, with the kit's models and OSDI devices |
 | signoff | the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending` |
 | tclsh 8.6 (Debian `tcl`) | measurement scripts, generators and tests |
+| gnuplot (Debian `gnuplot-nox`) | the pictures of the model sweeps (`make sweep-plots`), outside CI |
 | KLayout (the image's, with the kit's PCells) | draws the core (`layout/quad_core.py`) and its picture |
 | Magic and netgen (the image's) | DRC, extraction and LVS, run by signoff |
 | make, patch | the build and the planted faults |
@@ -102,9 +108,9 @@ The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 |---|---|
 | circuits/ | one SPICE subcircuit a block (`bias`, `input_buffer`, `ppf`, `driver`), the drawn core `quad_core` (PPF and both drivers) and the top level `wakquad` |
 | layout/ | the core's layout script, its capacitance report and its picture |
-| benches/ | the signoff benches (plain ngspice decks), their shared fixtures, and `blocks/` with the block benches run outside CI |
+| benches/ | the signoff benches (plain ngspice decks), their shared fixtures, `blocks/` with the block benches run outside CI, `model/` with the model bench and `sweeps/` with the model's sweep decks |
 | measure/ | Tcl scripts that turn each bench's tables into figures |
-| tools/ | the corner table, the block-bench runner, the crossings run, and the generators of `benches/hbt_probes.inc` and `benches/nodeset.inc` |
+| tools/ | the corner table, the block-bench runner, the sweep runner and plot script, the crossings run, and the generators of `benches/hbt_probes.inc` and `benches/nodeset.inc` |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | measurement tests, their cases, and the planted faults |
-| doc/ | design notes, the design review, and the layout note with its picture |
+| doc/ | design notes, the design review, the layout note with its picture, and the model sweeps with their tables and pictures in `doc/sweeps/` |
