@@ -88,6 +88,11 @@ Other targets, run outside CI:
 | `make model` | compiles `model/wakquad.va` into `build/wakquad.osdi` (`make test` does this too) |
 | `make datasheet-tables RUN=FOLDER` | writes `doc/datasheet_tables.rst` from a whole sign-off run in the clean clone FOLDER |
 | `make noise` | the additive noise at 3 GHz and its floor against a 0 dBm LO's carrier at the five corners, into `doc/noise.csv` |
+| `make model-fits` | the model bench at the five corners, into `build/model-fits` |
+| `make sweep-frequency` | the fitted model from 0.5 to 8 GHz against the transistors' small-signal table |
+| `make sweep-drive` | the fitted model from -20 to +10 dBm at 1.5 to 6 GHz, with P1dB over frequency |
+| `make sweep-compare` | the transistors' `p1db` and `drive` benches beside the model's drive sweep |
+| `make sweep-plots` | redraws the pictures in `doc/sweeps/` from its tables |
 
 ## Tools
 
@@ -96,6 +101,7 @@ Other targets, run outside CI:
 | ngspice 45 | every simulation, with the kit's models and OSDI devices |
 | signoff | the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending` |
 | tclsh 8.6 (Debian `tcl`) | measurement scripts, generators and tests |
+| gnuplot (Debian `gnuplot-nox`, installed by `.ci/run`) | the pictures of the model sweeps (`make sweep-plots`), outside CI |
 | KLayout (the image's, with the kit's PCells) | draws the core (`layout/quad_core.py`) and its picture |
 | Magic and netgen (the image's) | DRC, extraction and LVS, run by signoff |
 | OpenVAF (the image's) | compiles the Verilog-A model |
@@ -109,10 +115,10 @@ The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 |---|---|
 | circuits/ | one SPICE subcircuit a block (`bias`, `input_buffer`, `ppf`, `driver`), the drawn core `quad_core` (PPF and both drivers) and the top level `wakquad` |
 | layout/ | the core's layout script, its capacitance report and its picture |
-| benches/ | the signoff benches (plain ngspice decks), their shared fixtures, `model/` with the model bench's block runs and command, and `blocks/` with the block benches run outside CI |
+| benches/ | the signoff benches (plain ngspice decks), their shared fixtures, `model/` with the model bench's block runs and command, `sweeps/` with the model sweeps' decks, and `blocks/` with the block benches run outside CI |
 | measure/ | Tcl scripts that turn each bench's tables into figures |
 | model/ | the Verilog-A model of the whole IP and the fit of its parameters |
-| tools/ | the corner table, the block-bench runner, the crossings run, the generators of `benches/hbt_probes.inc` and `benches/nodeset.inc`, and the datasheet tables' generator |
+| tools/ | the corner table, the block-bench runner, the sweep runner and plot script, the crossings run, the generators of `benches/hbt_probes.inc` and `benches/nodeset.inc`, and the datasheet tables' generator |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | measurement tests, their cases, and the planted faults |
-| doc/ | the datasheet, design notes, the design review, and the layout note with its picture |
+| doc/ | the datasheet, design notes, the design review, the layout note with its picture, and the model sweeps with their tables and pictures in `doc/sweeps/` |
