@@ -560,16 +560,16 @@ resistor alone. Its gain at 3 GHz lies within 0.02 dB of the transistors' at eve
   corner, the largest at 0.5 GHz and ss_hot (``signoff sim`` of the model bench at the five
   corners, commit 5c60591).
 
-* With linear followers the model's input P1dB at 6 GHz read 0.5 to 0.9 dB above the
-  transistors' p1db bench at every corner (the model sweeps' comparison at commit 936342a of
-  their branch), because only the pair compressed. At 6 GHz a driver needs about 1.1 mA of
-  peak current into its 150 fF load against a 1.5 mA sink, and a pre-EF 4.7 mA into the PPF
-  against 6 mA, so the followers compress too. An exponential limit with r times the sink
-  current as its knee (93 mV for a driver) compressed too early, 0.13 to 0.58 dB below the
-  transistors. Each follower now obeys d = n V_T ln(1 + i / I_sink) + (r - n V_T / I_sink) i,
-  with the pair's fitted n V_T and each sink's current from the block runs, and reads 2.39 to
-  3.07 dBm against the transistors' 2.06 to 2.69 dBm, 0.33 to 0.44 dB above them (a 6 GHz drive
-  ramp in the p1db bench's steps on the model fitted at each corner, commit 32e59d3).
+* With linear followers the model's input P1dB at 6 GHz read 0.51 to 0.93 dB above the
+  transistors' p1db bench at every corner (``make sweep-compare`` at commit 18257a5), because
+  only the pair compressed. At 6 GHz a driver needs about 1.1 mA of peak current into its
+  150 fF load against a 1.5 mA sink, and a pre-EF 4.7 mA into the PPF against 6 mA, so the
+  followers compress too. An exponential limit with r times the sink current as its knee
+  (93 mV for a driver) compressed too early, 0.13 to 0.58 dB below the transistors (a 6 GHz
+  drive ramp in the p1db bench's steps on the uncommitted model, not kept). Each follower now
+  obeys d = n V_T ln(1 + i / I_sink) + (r - n V_T / I_sink) i, with the pair's fitted n V_T and
+  each sink's current from the block runs, and the model's P1dB at 6 GHz is 0.32 to 0.43 dB
+  above the transistors' (``make sweep-compare`` at commit 18c9d88).
 
 Additive noise at 3 GHz
 -----------------------
@@ -690,19 +690,18 @@ What the estimate leaves out:
 Model sweeps
 ------------
 
-The fitted model agrees with the transistors on the small-signal gain within 0.30 dB over
-1.5 to 6 GHz and within 0.02 dB at 3 GHz, where it is fitted, at all five corners. Above the
-band it rolls off too little, up to +0.67 dB at 8 GHz at ss_hot (``make sweep-frequency`` at
-commit 18257a5). The figures and pictures are in ``doc/sweeps.rst``.
+The fitted model agrees with the transistors on the small-signal gain within 0.18 dB from
+0.5 to 8 GHz and within 0.08 dB over 1.5 to 6 GHz at all five corners, and its input P1dB at
+6 GHz lies 0.32 to 0.43 dB above the transistors' ``p1db`` bench (``make sweep-frequency
+sweep-compare`` at commit 18c9d88). The figures and pictures are in ``doc/sweeps.rst``.
 
-* Its input P1dB at 6 GHz reads 0.51 to 0.93 dB above the transistors' ``p1db`` bench at every
-  corner (``make sweep-compare`` at commit 18257a5), while the zero-crossing delay at 0 dBm
-  agrees within 0.5 degree. The model's P1dB is flat over frequency, and the transistors'
-  is not. Their ``p1db`` deck at tt gives 2.74, 2.70 and 2.31 dBm at 1.5, 3 and 6 GHz,
-  against 3.03 dBm on the model at all three (copies of the deck at 1.5 and 3 GHz, circuits
-  as at commit 18257a5). The followers are linear in the model, and the pre-EFs' current into
-  the filter's input rises with frequency, which is the likely cause of the part that grows
-  towards 6 GHz. No fix is made here, and the model's P1dB over frequency is an upper bound.
-* Before the drive sweep we ran the model at tt at 6 GHz for 20 ns at -20, 0 and +8 dBm. The
+* The first run, on the model with the drivers' input as a conductance going as the square of
+  frequency and with linear followers, read the gain up to +0.67 dB high at 8 GHz (ss_hot)
+  and P1dB at 6 GHz 0.51 to 0.93 dB high and flat over frequency (the same targets at commit
+  18257a5). The transistors' ``p1db`` deck at tt gave 2.74, 2.70 and 2.31 dBm at 1.5, 3 and
+  6 GHz (copies of the deck at 1.5 and 3 GHz, circuits as at commit 18257a5), against 3.03
+  dBm on that model at all three. Both gaps were closed in the model, as the section
+  "Model" says, and the model now gives 2.94, 2.90 and 2.60 dBm at tt.
+* Before the drive sweep we ran the model of commit 18257a5 at tt at 6 GHz for 20 ns at -20, 0 and +8 dBm. The
   amplitude and phase error of the fundamental were settled to five digits from 4 ns on, 1 ns
   after the envelope, so every level of the sweep keeps 5 to 9 ns.
