@@ -115,16 +115,53 @@ The figures come from ``make noise`` on the extracted core at commit 37c14b8
 (``doc/noise.csv``). The PPF's resistors give 35 to 51 % of the output noise power, the input
 buffer 26 to 36 % (mostly the pair's current sinks) and the output drivers 17 to 32 %.
 
+Main curves
+-----------
+
+The curves come from the Verilog-A model fitted at each corner, with the transistors' own
+points where a transistor run covers them (``make sweep-frequency sweep-compare`` at commit
+18c9d88, pictures by ``make sweep-plots``). The model and the transistors agree within 0.18 dB
+in small-signal gain from 0.5 to 8 GHz, and the model's P1dB at 6 GHz is 0.32 to 0.43 dB above
+the transistors'. ``doc/sweeps.rst`` gives the tables behind each picture and every
+disagreement.
+
+.. image:: sweeps/gain_frequency.png
+
+.. image:: sweeps/balance_frequency.png
+
+Gain and phase error over frequency at the five corners. The I/Q imbalance of the model is
+zero by construction, and the transistors' is under 0.02 dB.
+
+.. image:: sweeps/compression_6g.png
+
+Gain at 6 GHz against LO power. The transistors' points are the ``p1db`` bench's.
+
+.. image:: sweeps/p1db_frequency.png
+
+.. image:: sweeps/zero_crossing_drive.png
+
+The zero-crossing delay of Q behind I stays within 3 degrees of 90 up to +1 dBm at every
+corner and frequency, and reaches 13 to 25 degrees off at +10 dBm and 1.5 GHz, where the
+pair's third harmonic takes over.
+
+.. image:: sweeps/image_rejection.png
+
+.. image:: quad_core.png
+   :width: 500
+
+The drawn core, from the GDS of commit c4cd5f6 (``make picture``).
+
 Model
 -----
 
 ``model/wakquad.va`` is a Verilog-A model of the whole IP, compiled by OpenVAF (``make
 model``). It holds the termination and its taps' capacitance, the pair as the soft-clipping
 transconductor v = v_lin x + v_nl atanh(x) into its collector loads with one pole, the pre-EFs
-and drivers as followers with an output resistance, the PPF as its four RC-CR stages with the
-extracted capacitance of each stage node, and the supply current. Its parameters are fitted
-at each corner by the model bench from block runs of the transistors, and its gain at 3 GHz
-agrees with the transistors' within 0.02 dB at every corner (row ``model_gain``).
+and drivers as followers with an output resistance and their sinks' current limit, the
+drivers' bootstrapped input capacitance, the PPF as its four RC-CR stages with the extracted
+capacitance of each stage node, and the supply current. Its parameters are fitted at each
+corner by the model bench from block runs of the transistors, and its gain at 3 GHz agrees
+with the transistors' within 0.03 dB at every corner (row ``model_gain``).
 
 Open items
 ----------
