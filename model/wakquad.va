@@ -1,14 +1,7 @@
-// Wakquad, the quadrature LO generator, as the equations of its blocks.
-//
-// LOP, LON: the LO, terminated in 2 x (r_term + r_term) with the pair's bases on the taps.
-// IP, IN, QP, QN: the four driver outputs, Q lagging I by 90 degrees.
-//
-// Every parameter is fitted at the corner being judged from block simulations of the
-// transistors (benches/model/bench.tcl passes all of them). The defaults are the values of
-// the architecture's plan, for reading, and stand for no corner.
-//
-// Continuous-time only: OpenVAF gives wrong results for cross, timer, transition, idtmod
-// and absdelay, so none of them is used.
+// Every parameter is fitted at the corner being judged from block runs of the transistors
+// (benches/model/bench.tcl); the defaults are round design values and stand for no corner.
+// Continuous-time only, because OpenVAF gives wrong results for cross, timer, transition,
+// idtmod and absdelay.
 `include "constants.vams"
 `include "disciplines.vams"
 
