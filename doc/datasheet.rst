@@ -69,7 +69,8 @@ Image rejection
 ---------------
 
 Image rejection is computed from the measured amplitude imbalance g (as a ratio) and phase
-error e as (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2). With the worst small-signal
+error e as (1 + 2 g cos e + g^2) / (1 - 2 g cos e + g^2). The figures here and in the next two
+sections come from the sign-off run of the tables above (commit 2d48640). With the worst small-signal
 imbalance and the worst phase error of any corner taken together (0.013 dB and 0.65 deg) it is
 44.8 dB. Taken point by point, the least small-signal figure of each corner is 44.9 to 45.2 dB,
 and at a 0 dBm LO, from the fundamental's imbalance and phase error at 1.5, 3 and 6 GHz, it is
@@ -91,7 +92,8 @@ Supply current
 
 The supply current is 26.1 mA at tt with a 0 dBm LO, against the specification's 30 mA at the
 typical corner. It is 23.9 to 28.9 mA over the corners (table by corner). The bias takes about
-1.3 mA, the pair 6 mA, the pre-EFs 12 mA and the four output followers 6 mA.
+1.3 mA, the pair 6 mA, the pre-EFs 12 mA and the four output followers 6 mA (the model bench's
+block runs at tt in the same run).
 
 Noise
 -----
