@@ -152,12 +152,4 @@ lappend summary {*}$zero_rows
 lappend summary "" "Over the whole drive range ([lindex $levels 0] to [lindex $levels end] dBm):" ""
 lappend summary [format "%-8s %4s %18s %12s %12s %12s" corner GHz "ZC - 90 worst" "at (dBm)" "IR min (dB)" "IR max (dB)"]
 lappend summary {*}$drive_rows
-if {[llength $failed]} {
-    lappend summary "" "FAILED:" {*}$failed
-}
-
-sweeps::write [file join $outdir drive.dat] $drive
-sweeps::write [file join $outdir p1db.dat] $p1db
-sweeps::write [file join $outdir drive.txt] $summary
-puts [join $summary \n]
-exit [expr {[llength $failed] > 0}]
+sweeps::finish $outdir [list drive.dat $drive p1db.dat $p1db] drive.txt $summary $failed

@@ -117,12 +117,4 @@ if {[llength $misses]} {
 } else {
     lappend summary "none"
 }
-if {[llength $failed]} {
-    lappend summary "" "FAILED:" {*}$failed
-}
-
-sweeps::write [file join $outdir frequency.dat] $sweep
-sweeps::write [file join $outdir frequency_reference.dat] $check
-sweeps::write [file join $outdir frequency.txt] $summary
-puts [join $summary \n]
-exit [expr {[llength $failed] > 0}]
+sweeps::finish $outdir [list frequency.dat $sweep frequency_reference.dat $check] frequency.txt $summary $failed

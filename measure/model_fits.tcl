@@ -71,10 +71,4 @@ foreach name $names {
     }
     lappend lines [format "%-24s %s" $name [join $cells " "]]
 }
-if {[llength $failed]} {
-    lappend lines "" "FAILED:" {*}$failed
-}
-
-sweeps::write [file join $outdir model_fits.txt] $lines
-puts [join $lines \n]
-exit [expr {[llength $failed] > 0}]
+sweeps::finish $outdir {} model_fits.txt $lines $failed

@@ -114,6 +114,21 @@ proc sweeps::write {path lines} {
     close $handle
 }
 
+# Ends a measurement script: the failures go under the summary, the tables (file names
+# and their lines) and the summary are written to OUTDIR, the summary is printed, and the
+# exit status is 1 if any run failed
+proc sweeps::finish {outdir tables name summary failed} {
+    if {[llength $failed]} {
+        lappend summary "" "FAILED:" {*}$failed
+    }
+    foreach {table lines} $tables {
+        write [file join $outdir $table] $lines
+    }
+    write [file join $outdir $name] $summary
+    puts [join $summary \n]
+    exit [expr {[llength $failed] > 0}]
+}
+
 # A row of numbers in fixed columns, NaN where a figure is missing
 proc sweeps::row {format values} {
     set fields {}

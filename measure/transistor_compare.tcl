@@ -173,13 +173,4 @@ if {[llength $misses]} {
 } else {
     lappend summary none
 }
-if {[llength $failed]} {
-    lappend summary "" "FAILED:" {*}$failed
-}
-
-sweeps::write [file join $outdir compression_6g.dat] $curves
-sweeps::write [file join $outdir p1db_6g.dat] $points
-sweeps::write [file join $outdir drive_0dbm.dat] $zero
-sweeps::write [file join $outdir transistors.txt] $summary
-puts [join $summary \n]
-exit [expr {[llength $failed] > 0}]
+sweeps::finish $outdir [list compression_6g.dat $curves p1db_6g.dat $points drive_0dbm.dat $zero] transistors.txt $summary $failed
