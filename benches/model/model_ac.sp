@@ -1,13 +1,9 @@
 Wakquad model: small-signal gain from the LO port
-* The fit's command (benches/model/bench.tcl) puts in the run's folder below. model.inc
-* holds the compiled model's card with the parameters fitted at the corner.
+* The fit's command (benches/model/bench.tcl) puts in the run's folder and the project's
+* root below. model.inc holds the compiled model's card with the parameters fitted at the
+* corner.
 .include $RUN/model.inc
-Vcc vcc 0 {vdd}
-Nwakquad lop lon ip in qp qn vcc 0 wakquad_fit
-Cip ip 0 150f
-Cin in 0 150f
-Cqp qp 0 150f
-Cqn qn 0 150f
+.include $ROOT/benches/model/model_dut.inc
 
 * Floating 100 ohm LO port with an EMF of 1 V, as in the transistors' run
 Vlo lop_s lon_s dc 0 ac 1

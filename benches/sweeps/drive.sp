@@ -2,12 +2,7 @@ Wakquad model: drive sweep at one LO frequency
 .include $FITS/model.inc
 .include $ROOT/benches/lo.inc
 .param freq=$FREQUENCY pin_dbm=-20
-Vcc vcc 0 {vdd}
-Nwakquad lop lon ip in qp qn vcc 0 wakquad_fit
-Cip ip 0 150f
-Cin in 0 150f
-Cqp qp 0 150f
-Cqn qn 0 150f
+.include $ROOT/benches/model/model_dut.inc
 
 .control
 set wr_singlescale

@@ -1,11 +1,6 @@
 Wakquad model: small-signal gain and balance from 0.5 to 8 GHz
 .include $FITS/model.inc
-Vcc vcc 0 {vdd}
-Nwakquad lop lon ip in qp qn vcc 0 wakquad_fit
-Cip ip 0 150f
-Cin in 0 150f
-Cqp qp 0 150f
-Cqn qn 0 150f
+.include $ROOT/benches/model/model_dut.inc
 
 * Floating 100 ohm LO port with an EMF of 1 V, as in the fit's reference run
 Vlo lop_s lon_s dc 0 ac 1
