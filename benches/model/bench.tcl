@@ -1,7 +1,7 @@
 # The model's command bench. At the corner that the sign-off gives, it simulates the blocks
-# that the model's parameters come from (the bias with the input buffer, the bias with the
-# drawn core, the PPF's devices), fits the parameters, runs the compiled model, and compares
-# its gain at 3 GHz with that of the whole IP as transistors.
+# that the model's parameters come from (the input buffer in the whole circuit, the bias with
+# the drawn core, the PPF's devices and the collector resistor), fits the parameters, runs the
+# compiled model, and compares its gain at 3 GHz with that of the whole IP as transistors.
 # usage (from the project's root, as the sign-off runs it): tclsh benches/model/bench.tcl
 # It reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP, works in
 # SIGNOFF_DIR, prints 'name = value' lines and exits non-zero when a simulation or fit fails.
@@ -137,14 +137,15 @@ proc value {table name} {
     }
     return $number
 }
-# A differential phasor, or a ratio of two, at one row; a fit's error ends the run
+# A differential phasor at one row
 proc diff {table plus minus row} {
     if {[catch {wak::difference $table $plus $minus $row} phasor]} {
         fail $phasor
     }
     return $phasor
 }
-proc try {script} {
+# A fit's error ends the run
+proc fitted {script} {
     if {[catch {uplevel 1 $script} result]} {
         fail $result
     }
@@ -169,23 +170,23 @@ dict set params c_in [dict get $ppf cn0]
 set op [table buffer_op.dat]
 set ac [table buffer_ac.dat]
 set frequencies [wak::column $ac frequency]
-set row [try {fit::row_at $frequencies $f0}]
+set row [fitted {fit::row_at $frequencies $f0}]
 set vcc [value $op vcc_v]
 set lo [diff $ac lop lon 0]
-set current [try {fit::cdiv [fit::csub [diff $ac lop_s lon_s 0] $lo] [list $port 0.0]}]
-set r_term [expr {[lindex [try {fit::cdiv $lo $current}] 0] / 4.0}]
+set current [fitted {fit::cdiv [fit::csub [diff $ac lop_s lon_s 0] $lo] [list $port 0.0]}]
+set r_term [expr {[lindex [fitted {fit::cdiv $lo $current}] 0] / 4.0}]
 set lo [diff $ac lop lon $row]
-set current [try {fit::cdiv [fit::csub [diff $ac lop_s lon_s $row] $lo] [list $port 0.0]}]
-set impedance [try {fit::cdiv $lo $current}]
-set tap [try {fit::cdiv [diff $ac xdut.xbuffer.tapp xdut.xbuffer.tapn $row] $lo}]
+set current [fitted {fit::cdiv [fit::csub [diff $ac lop_s lon_s $row] $lo] [list $port 0.0]}]
+set impedance [fitted {fit::cdiv $lo $current}]
+set tap [fitted {fit::cdiv [diff $ac xdut.xbuffer.tapp xdut.xbuffer.tapn $row] $lo}]
 # t = 1 / (2 + j omega c_tap r_term)
-set c_tap [expr {[lindex [try {fit::cdiv {1.0 0.0} $tap}] 1] / ($omega * $r_term)}]
+set c_tap [expr {[lindex [fitted {fit::cdiv {1.0 0.0} $tap}] 1] / ($omega * $r_term)}]
 if {$c_tap < 0} {
     fail "the tap leads the LO pins ($c_tap F), which a capacitance at the pair's bases cannot do"
 }
 set leg [fit::cadd [list $r_term 0.0] [fit::cdiv [list $r_term 0.0] [list 1.0 [expr {$omega * $c_tap * $r_term}]]]]
-set pin [try {fit::csub [fit::cdiv {2.0 0.0} $impedance] [fit::cdiv {1.0 0.0} $leg]}]
-set c_lo [lindex [try {fit::shunt_cg $pin $omega}] 0]
+set pin [fitted {fit::csub [fit::cdiv {2.0 0.0} $impedance] [fit::cdiv {1.0 0.0} $leg]}]
+set c_lo [lindex [fitted {fit::shunt_cg $pin $omega}] 0]
 dict set params r_term $r_term
 dict set params c_tap $c_tap
 dict set params c_lo $c_lo
@@ -196,10 +197,10 @@ dict set params v_bias [expr {$vcc - [value $op vb_pair_v]}]
 set swing [expr {$vcc - ([value $op colp_v] + [value $op coln_v]) / 2.0}]
 set magnitudes {}
 for {set index 0} {$index < [llength $frequencies]} {incr index} {
-    set ratio [try {fit::cdiv [diff $ac xdut.xbuffer.colp xdut.xbuffer.coln $index] [diff $ac xdut.xbuffer.tapp xdut.xbuffer.tapn $index]}]
+    set ratio [fitted {fit::cdiv [diff $ac xdut.xbuffer.colp xdut.xbuffer.coln $index] [diff $ac xdut.xbuffer.tapp xdut.xbuffer.tapn $index]}]
     lappend magnitudes [fit::cmag $ratio]
 }
-lassign [try {fit::pole $frequencies $magnitudes}] gain pole
+lassign [fitted {fit::pole $frequencies $magnitudes}] gain pole
 set inputs {}
 set steerings {}
 foreach name {buffer_dc_down.dat buffer_dc_up.dat} {
@@ -210,7 +211,7 @@ foreach name {buffer_dc_down.dat buffer_dc_up.dat} {
         lappend steerings [expr {($cp - $cn) / (2.0 * $swing)}]
     }
 }
-lassign [try {fit::law $inputs $steerings}] v_lin v_nl
+lassign [fitted {fit::law $inputs $steerings}] v_lin v_nl
 set scale [expr {2.0 * $swing / $gain / ($v_lin + $v_nl)}]
 set r_c [expr {1.0 / [value [table devices_op.dat] rc_a]}]
 dict set params r_c $r_c
@@ -222,7 +223,7 @@ dict set params v_nl [expr {$v_nl * $scale}]
 # Pre-EFs: the buffer's Thevenin source at the PPF input, per side
 set inject [table buffer_inject.dat]
 set bias [table buffer_bias.dat]
-set r_pbias [expr {[lindex [try {fit::cdiv [diff $bias xdut.ppf_inp xdut.ppf_inn 0] \
+set r_pbias [expr {[lindex [fitted {fit::cdiv [diff $bias xdut.ppf_inp xdut.ppf_inn 0] \
         [fit::csub {1.0 0.0} [diff $bias v.xdut.vload_p#branch v.xdut.vload_n#branch 0]]}] 0] / 2.0}]
 # i(vload_p) is the current into the core at INP; with a differential load it is the
 # difference of the two halves' currents over two
@@ -230,12 +231,12 @@ proc load_current {table row} {
     set p [diff $table v.xdut.vload_p#branch v.xdut.vload_n#branch $row]
     list [expr {[lindex $p 0] / 2.0}] [expr {[lindex $p 1] / 2.0}]
 }
-lassign [try {fit::thevenin [diff $ac xdut.ppf_inp xdut.ppf_inn $row] [load_current $ac $row] \
+lassign [fitted {fit::thevenin [diff $ac xdut.ppf_inp xdut.ppf_inn $row] [load_current $ac $row] \
         [diff $inject xdut.ppf_inp xdut.ppf_inn $row] [load_current $inject $row] 1.0}] open output
-set side [try {fit::without_parallel [fit::cdiv $output {2.0 0.0}] $r_pbias}]
-lassign [try {fit::series_rc $side $omega}] r_pre c_pre
+set side [fitted {fit::without_parallel [fit::cdiv $output {2.0 0.0}] $r_pbias}]
+lassign [fitted {fit::series_rc $side $omega}] r_pre c_pre
 set collector [diff $ac xdut.xbuffer.colp xdut.xbuffer.coln $row]
-set a_pre [fit::cmag [try {fit::cmul [fit::cdiv $open $collector] [fit::cdiv [fit::cadd [list $r_pbias 0.0] $side] [list $r_pbias 0.0]]}]]
+set a_pre [fit::cmag [fitted {fit::cmul [fit::cdiv $open $collector] [fit::cdiv [fit::cadd [list $r_pbias 0.0] $side] [list $r_pbias 0.0]]}]]
 dict set params r_pbias $r_pbias
 dict set params r_pre $r_pre
 dict set params c_pre $c_pre
@@ -246,23 +247,23 @@ dict set params a_pre $a_pre
 set op [table core_op.dat]
 set ac [table core_ac.dat]
 set zout [table core_zout.dat]
-set row [try {fit::row_at [wak::column $ac frequency] $f0}]
+set row [fitted {fit::row_at [wak::column $ac frequency] $f0}]
 set output_node [list [lindex [wak::column $ac xdut.xcore.ppf_ip] $row] [lindex [wak::column $ac xdut.xcore.ppf_ip.im] $row]]
 set stage3 [list [lindex [wak::column $ac xdut.xcore.xppf_ip3] $row] [lindex [wak::column $ac xdut.xcore.xppf_ip3.im] $row]]
 set lagging [list [lindex [wak::column $ac xdut.xcore.xppf_qp3] $row] [lindex [wak::column $ac xdut.xcore.xppf_qp3.im] $row]]
 set delivered [fit::cadd [fit::cdiv [fit::csub $stage3 $output_node] [list [dict get $params r4] 0.0]] \
         [fit::cmul [list 0.0 [expr {$omega * [dict get $params c4]}]] [fit::csub $lagging $output_node]]]
 set emitter [list [lindex [wak::column $ac ip] $row] [lindex [wak::column $ac ip.im] $row]]
-lassign [try {fit::bootstrapped [fit::cdiv $delivered $output_node] [fit::cdiv $emitter $output_node] $omega}] c_out c_pi
-set measured [try {fit::cdiv [diff $zout ip in $row] {2.0 0.0}}]
-set follower [try {fit::cdiv {1.0 0.0} [fit::csub [fit::cdiv {1.0 0.0} $measured] [list 0.0 [expr {$omega * $load}]]]}]
+lassign [fitted {fit::bootstrapped [fit::cdiv $delivered $output_node] [fit::cdiv $emitter $output_node] $omega}] c_out c_pi
+set measured [fitted {fit::cdiv [diff $zout ip in $row] {2.0 0.0}}]
+set follower [fitted {fit::cdiv {1.0 0.0} [fit::csub [fit::cdiv {1.0 0.0} $measured] [list 0.0 [expr {$omega * $load}]]]}]
 set r_drv [lindex $follower 0]
 if {$r_drv <= 0} {
     fail "the drivers' output impedance $follower ohm has no positive resistance"
 }
 # the output node sums a_drv v_b / r_drv and the current through c_pi into 1 / r_drv and
 # the mixer's load with c_pi
-set loaded [try {fit::cdiv [diff $ac ip in $row] [diff $ac xdut.xcore.ppf_ip xdut.xcore.ppf_in $row]}]
+set loaded [fitted {fit::cdiv [diff $ac ip in $row] [diff $ac xdut.xcore.ppf_ip xdut.xcore.ppf_in $row]}]
 set node [list [expr {1.0 / $r_drv}] [expr {$omega * ($load + $c_pi)}]]
 set a_drv [expr {$r_drv * [fit::cmag [fit::csub [fit::cmul $loaded $node] [list 0.0 [expr {$omega * $c_pi}]]]]}]
 dict set params c_out $c_out
@@ -307,7 +308,7 @@ simulate model_ac {model_op.dat model_ac.dat}
 set reference [table reference_ac.dat]
 set model [table model_ac.dat]
 set frequencies [wak::column $reference frequency]
-set row [try {fit::row_at $frequencies $f0}]
+set row [fitted {fit::row_at $frequencies $f0}]
 set transistors {}
 set modelled {}
 foreach {plus minus} {ip in qp qn} {
@@ -324,7 +325,7 @@ for {set index 0} {$index < [llength $frequencies]} {incr index} {
         lappend gains [wak::db [expr {[fit::cmag [diff $model $plus $minus $index]] / 0.5}]]
     }
 }
-wak::report gain_error_db [try {fit::worst_gap $modelled $transistors}]
+wak::report gain_error_db [fitted {fit::worst_gap $modelled $transistors}]
 wak::report transistor_gain_3g_db [lindex $transistors 0]
 wak::report model_gain_3g_db [lindex $modelled 0]
 wak::report gain_min_db [wak::least $gains]
