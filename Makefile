@@ -4,16 +4,23 @@ JOBS ?= $(shell nproc)
 TCLSH ?= tclsh
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
+# The tools read the kit's path from the environment
+export PDK_ROOT
+KIT := $(PDK_ROOT)/ihp-sg13g2
 BENCHES := sparam quadrature drive p1db powerup model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated test unit tt blocks review supply-sweep forced-states crossings noise clean layout layout-report picture model datasheet-tables \
+.PHONY: check-kit all generated check-generated test unit tt blocks review supply-sweep forced-states crossings noise clean layout layout-report picture model datasheet-tables \
 	model-fits sweep-frequency sweep-drive sweep-compare sweep-plots
 
 all: generated
 
+# A missing kit stops the build here, with the path that was looked for
+check-kit:
+	@test -d $(KIT)/libs.tech/ngspice/models || { echo "the IHP SG13G2 kit is not at $(KIT): set PDK_ROOT to the folder that holds ihp-sg13g2"; exit 1; }
+
 # GENERATED FILES
-generated: benches/hbt_probes.inc benches/nodeset.inc
+generated: check-kit benches/hbt_probes.inc benches/nodeset.inc
 
 benches/hbt_probes.inc: tools/probes.tcl $(wildcard circuits/*.sp)
 	$(TCLSH) tools/probes.tcl $@
@@ -22,7 +29,7 @@ benches/nodeset.inc: tools/nodeset.tcl tools/corners.tcl benches/blocks/nodeset_
 	$(TCLSH) tools/nodeset.tcl $@
 
 # Both files are rebuilt from source and must equal the committed ones
-check-generated:
+check-generated: check-kit
 	@mkdir -p build
 	$(TCLSH) tools/probes.tcl build/hbt_probes.inc
 	@cmp -s build/hbt_probes.inc benches/hbt_probes.inc || { echo "benches/hbt_probes.inc is stale: run make generated"; exit 1; }
@@ -48,7 +55,7 @@ datasheet-tables:
 	$(TCLSH) tools/datasheet.tcl $(RUN) doc/datasheet_tables.rst
 
 # DRAWN CORE
-layout: build/gds/quad_core.gds
+layout: check-kit build/gds/quad_core.gds
 
 # The GDS is removed first, so that a failed script leaves none behind
 build/gds/quad_core.gds: layout/quad_core.py

@@ -48,7 +48,7 @@ set body [join [lrange [split $text \n] 1 end] \n]
 
 set init [open [file join $outdir .spiceinit] w]
 puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-foreach osdi [lsort [glob [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]] {
+foreach osdi [lsort [glob [file join [corners::kit] libs.tech ngspice osdi *.osdi]]] {
     puts $init "osdi $osdi"
 }
 close $init

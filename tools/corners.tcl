@@ -29,10 +29,22 @@ proc corners::get {name} {
     dict get $table $name
 }
 
+# The kit's folder under PDK_ROOT
+proc corners::kit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so the IHP SG13G2 kit cannot be found"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory [file join $kit libs.tech ngspice models]]} {
+        error "the IHP SG13G2 kit is not at $kit (no libs.tech/ngspice/models there)"
+    }
+    return $kit
+}
+
 # Kit model lines for one corner, as signoff loads them
 proc corners::header {name} {
     set corner [get $name]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set models [file join [kit] libs.tech ngspice models]
     set lines {}
     foreach {file section} [list \
             MOSlv mos_[dict get $corner mos] MOShv mos_[dict get $corner mos] \

@@ -40,6 +40,7 @@ foreach {corner pipe folder} $runs {
     set log [read $pipe]
     if {[catch {close $pipe} message]} {
         puts stderr "nodeset: the supply ramp at $corner failed: $message"
+        puts stderr [join [lrange [split [string trim $log] \n] end-5 end] \n]
         set failed 1
         continue
     }
