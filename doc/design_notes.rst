@@ -411,12 +411,20 @@ ca8d6a4). The third cut's output pairs add 10 to 12 fF of route to each follower
 raises the standard deviation at ss_hot from 0.75 to 0.80 degrees (the same wiring as plain
 load on the second cut's bench).
 
-The nodeset names the core's nets as the extracted netlist does. On the schematic core ngspice
-stops with a syntax error at the first ``.nodeset`` of a driver HBT's inner node that does
-not exist there (``xdut.xcore.xdriver_i_xqfn.s1``), although it only warns for the missing
-nets. Whole-circuit decks therefore run on the extracted core, and ``signoff sim
---schematic`` needs a copy of the nodeset with the schematic's names (``xdut.xcore.xppf.ip1``,
-``xdut.xcore.xdriver_i.xqfn.t``).
+The nodeset named the core's nets as the extracted netlist does, and on the schematic core
+ngspice stopped with a syntax error at the first ``.nodeset`` of a driver HBT's inner node
+(``xdut.xcore.xdriver_i_xqfn.s1``). A scratch deck shows the rule: ngspice 45 only warns about
+a nodeset on a node that the netlist lacks when its value is a plain number, and stops with a
+syntax error when the value is an expression, as the nodeset's ``{nsv(...)}`` are. The
+generator now writes each core HBT's thermal node under both names (``xdriver_i_xqfp.t`` and
+``xdriver_i.xqfp.t``) as a plain number, the mean of the four corners, and leaves out the
+PPF's inner nodes and the core HBTs' substrate nodes, and ``tools/probes.tcl`` saves each
+follower's current under both names. Every whole-circuit deck then runs under ``signoff sim
+--schematic`` (all ten benches at ss_hot, on the tree of commit 40024f9 with the change), and the
+extracted rows read the same figures as before to the printed digits (``sparam``, ``drive`` and
+``powerup`` at tt, ss_hot and ss_cold). The model bench reads the extracted core's node names
+(``xdut.xcore.xppf_ip3``) in its own block run, so it stops under ``--schematic`` with a
+message that names the missing vector.
 
 Drawn core
 ----------

@@ -9,6 +9,7 @@ source [file join [file dirname $here] tools probes.tcl]
 
 set folder [lindex $argv 0]
 set hbts [probes::top_hbts [file join [file dirname $here] circuits]]
+set schematic_hbts [probes::top_hbts [file join [file dirname $here] circuits] schematic]
 set runs {1g5 1.5e9 3g 3e9 6g 6e9}
 
 proc voltage {table net} {
@@ -65,12 +66,17 @@ foreach {name frequency} $runs {
     lappend pp_imbalances [expr {abs([wak::db [expr {[wak::pp $times $i $start] / [wak::pp $times $q $start]}]])}]
     lappend idd [expr {-1000.0 * [wak::mean $times [wak::column $table i(vcc)] $start]}]
 
-    foreach hbt $hbts {
+    foreach hbt $hbts schematic $schematic_hbts {
         lassign [vce_span $table $hbt] most least
         lappend vce_max $most
         lappend vce_min [list $least [lindex $hbt 0] $name]
         if {[probes::is_follower $hbt]} {
-            set current [wak::column $table @q.[lindex $hbt 0].qnpn13g2\[ie\]]
+            # extracted name first, and the schematic's under signoff sim --schematic
+            set column @q.[lindex $hbt 0].qnpn13g2\[ie\]
+            if {![dict exists $table $column]} {
+                set column @q.[lindex $schematic 0].qnpn13g2\[ie\]
+            }
+            set current [wak::column $table $column]
             lappend ef_least [list [expr {-1000.0 * [wak::most $current]}] [lindex $hbt 0] $name]
         }
     }

@@ -215,6 +215,10 @@ proc fit::constant_nodeset {path vdd temp} {
         if {![string match .nodeset* $line]} {
             continue
         }
+        if {[regexp {^\.nodeset v\(([^)]+)\)=([-+0-9.eE]+)$} [string trim $line] -> node value] && [string is double -strict $value]} {
+            lappend lines [format ".nodeset v(%s)=%.5f" $node $value]
+            continue
+        }
         if {![regexp {^\.nodeset v\(([^)]+)\)=\{nsv\(([^)]*)\)\}$} [string trim $line] -> node values]} {
             error "fit: unparsed nodeset line '$line'"
         }

@@ -213,7 +213,19 @@ test nodeset-corners {the nodeset is evaluated at the corners that span it} -bod
 
 test nodeset-garbled {a nodeset line of another form is refused} -body {
     set path [file join $scratch nodeset.inc]
-    write $path ".param nsu=\{(vdd - 1.71) / 0.18\} nsw=\{(tnode - (-40)) / 125\}\n.nodeset v(a)=0.5\n"
+    write $path ".param nsu=\{(vdd - 1.71) / 0.18\} nsw=\{(tnode - (-40)) / 125\}\n.nodeset v(a)=\{0.5 * vdd\}\n"
+    fit::constant_nodeset $path 1.8 27
+} -returnCodes error -match glob -result {*unparsed nodeset line*}
+
+test nodeset-plain {a plain number stands at every corner, beside the interpolated nodes} -body {
+    set path [file join $scratch nodeset.inc]
+    write $path ".param nsu=\{(vdd - 1.71) / 0.18\} nsw=\{(tnode - (-40)) / 125\}\n.nodeset v(a)=\{nsv(1.0, 2.0, 3.0, 4.0)\}\n.nodeset v(x.q.t)=16.25\n"
+    concat [fit::constant_nodeset $path 1.71 -40] [fit::constant_nodeset $path 1.89 85]
+} -result {{.nodeset v(a)=1.00000} {.nodeset v(x.q.t)=16.25000} {.nodeset v(a)=4.00000} {.nodeset v(x.q.t)=16.25000}}
+
+test nodeset-plain-garbled {a plain value that is no number is refused} -body {
+    set path [file join $scratch nodeset.inc]
+    write $path ".param nsu=\{(vdd - 1.71) / 0.18\} nsw=\{(tnode - (-40)) / 125\}\n.nodeset v(a)=1.2.3\n"
     fit::constant_nodeset $path 1.8 27
 } -returnCodes error -match glob -result {*unparsed nodeset line*}
 

@@ -61,20 +61,6 @@ foreach name [dict keys [dict get $states ss_cold]] {
     if {[string match *#* $name] || [string match time* $name] || $name eq "vcc"} {
         continue
     }
-    # The benches simulate the core's extracted netlist, which is flat: its nets are named
-    # xcore.xppf_ip1 and its HBTs xcore.xdriver_i_xqfp. Newton fails at ss_hot unless the
-    # HBTs' thermal nodes are set. The passives' inner nodes are renumbered, so they are left out.
-    set node $name
-    if {[regexp {^xdut\.xcore\.(.*)$} $name -> inner]} {
-        set parts [split $inner .]
-        if {[llength $parts] == 2 && [lindex $parts 0] eq "xppf"} {
-            set node xdut.xcore.[join $parts _]
-        } elseif {[llength $parts] == 3 && [string match xdriver_* [lindex $parts 0]]} {
-            set node xdut.xcore.[join [lrange $parts 0 1] _].[lindex $parts 2]
-        } elseif {[llength $parts] != 1} {
-            continue
-        }
-    }
     set values {}
     foreach corner $outer {
         if {![dict exists $states $corner $name]} {
@@ -83,8 +69,33 @@ foreach name [dict keys [dict get $states ss_cold]] {
         }
         lappend values [format %.4f [lindex [dict get $states $corner $name] end]]
     }
-    lappend nodes [format "v(%s)={nsv(%s)}" $node [join $values {, }]]
+
+    # The rows simulate the core's extracted netlist, which is flat (HBT xcore.xdriver_i_xqfp),
+    # and signoff sim --schematic its schematic (xcore.xdriver_i.xqfp). ngspice 45 stops with a
+    # syntax error on a nodeset written as an expression for a node that the netlist lacks, and
+    # only warns for a plain number. A core HBT's inner nodes are therefore set under both names,
+    # to the mean of the four corners as a plain number, and each netlist ignores the other's
+    # names. Newton fails at ss_hot unless the HBTs' thermal nodes are set. The PPF's inner nodes
+    # are linear and left out, as are the substrate nodes, which sit at ground.
+    if {[regexp {^xdut\.xcore\.(.*)$} $name -> inner]} {
+        set parts [split $inner .]
+        if {[llength $parts] == 1} {
+            lappend nodes [format "v(%s)={nsv(%s)}" $name [join $values {, }]]
+        } elseif {[llength $parts] == 3 && [string match xdriver_* [lindex $parts 0]] && [lindex $parts 2] ne "s1"} {
+            set sum 0.0
+            foreach value $values {
+                set sum [expr {$sum + $value}]
+            }
+            set mean [format %.4f [expr {$sum / [llength $values]}]]
+            foreach node [list $name xdut.xcore.[join [lrange $parts 0 1] _].[lindex $parts 2]] {
+                lappend nodes [format "v(%s)=%s" $node $mean]
+            }
+        }
+        continue
+    }
+    lappend nodes [format "v(%s)={nsv(%s)}" $name [join $values {, }]]
 }
+
 if {[llength $nodes] < 50} {
     puts stderr "nodeset: only [llength $nodes] nodes read, the op point is incomplete"
     exit 1
