@@ -1,5 +1,3 @@
-# Helpers shared by the bench scripts
-
 proc differential {table plus minus} {
     set values {}
     foreach a [wak::column $table v($plus)] b [wak::column $table v($minus)] {
@@ -15,8 +13,7 @@ proc report_vb_pair_shift {path} {
     wak::report vb_pair_shift_mv [expr {1000.0 * abs($attached - $detached)}]
 }
 
-# Largest distance in percent of the supply current and VMIR at the end of a run from
-# the op point's values, with the final and the op point's supply current
+# Ramp end against the op point
 proc live_error {op table} {
     set live_idd [expr {-[lindex [wak::column $op idd] 0]}]
     set live_vmir [lindex [wak::column $op vmir] 0]
@@ -29,7 +26,7 @@ proc live_error {op table} {
     list [expr {100.0 * $error}] $idd $live_idd
 }
 
-# How far the largest value of a run lies above its last value
+# Peak above the final value
 proc peak_over_final {values} {
     if {![llength $values]} {
         error "peak_over_final: no values"
@@ -37,7 +34,7 @@ proc peak_over_final {values} {
     expr {[wak::most $values] - [lindex $values end]}
 }
 
-# Largest peak-to-peak at or after t0 over the named columns, with the column it came from
+# Worst peak-to-peak of the columns
 proc largest_ripple {table names t0} {
     if {![llength $names]} {
         error "largest_ripple: no columns named"
@@ -54,7 +51,7 @@ proc largest_ripple {table names t0} {
     list $worst $where
 }
 
-# Supply current of a run, positive into the circuit
+# Supply current, positive inward
 proc supply_current {table} {
     set current {}
     foreach value [wak::column $table i(vcc)] {
@@ -63,9 +60,7 @@ proc supply_current {table} {
     return $current
 }
 
-# Snaps of the supply current on a slow supply sweep: runs of samples where the current
-# moves by more than step within window of supply. Returns one {supply change} pair a
-# snap, with the supply where the run began and the change of current across it.
+# Snaps on a supply sweep, as {supply change} pairs
 proc supply_snaps {supply current window step} {
     if {[llength $supply] != [llength $current] || [llength $supply] < 2} {
         error "supply_snaps: [llength $supply] supplies against [llength $current] currents"
@@ -93,8 +88,7 @@ proc supply_snaps {supply current window step} {
     return $found
 }
 
-# The peaks of a ramp over its final values and its distance from the live op point, each
-# figure's name led by PREFIX
+# Ramp figures under a prefix
 proc report_ramp {op table prefix} {
     set supply [supply_current $table]
     set vmir [wak::column $table v(xdut.vmir)]

@@ -1,11 +1,8 @@
-# Figures of the drive bench: balance of the fundamental at 0 dBm, Vce of every HBT,
-# supply current, and beside them the zero-crossing delay, the peak-to-peak imbalance
-# and the least current of every emitter follower.
-# usage: tclsh measure/drive.tcl RUNDIR
 set here [file dirname [file normalize [info script]]]
 source [file join $here wak.tcl]
 source [file join $here common.tcl]
 source [file join [file dirname $here] tools probes.tcl]
+wak::arguments 1 1 "tclsh measure/drive.tcl RUNDIR"
 
 set folder [lindex $argv 0]
 set hbts [probes::top_hbts [file join [file dirname $here] circuits]]

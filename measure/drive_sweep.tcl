@@ -1,5 +1,3 @@
-# usage: tclsh measure/drive_sweep.tcl RUNDIR OUTDIR FREQUENCIES LEVELS CORNER...
-# FREQUENCIES are those of the P1dB sweep; the drive tables keep 1.5, 3 and 6 GHz.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here wak.tcl]
@@ -11,6 +9,7 @@ if {[llength $argv] < 5} {
 }
 set corners [lassign $argv rundir outdir frequencies levels]
 set levels [lsort -real $levels]
+# P1dB at every frequency, the drive tables at three
 set shown {1.5e9 3e9 6e9}
 foreach frequency $shown {
     if {[lsearch -real $frequencies $frequency] < 0} {

@@ -1,4 +1,3 @@
-# usage: tclsh measure/frequency_sweep.tcl RUNDIR FITS OUTDIR CORNER...
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here wak.tcl]

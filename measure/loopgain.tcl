@@ -1,6 +1,3 @@
-# Phase margin, unity-gain frequency and gain margin of a bias loop broken at a 0 V source,
-# and how far its op point lies from the end of a 100 ns supply ramp.
-# usage: tclsh measure/loopgain.tcl RUNDIR
 source [file join [file dirname [file normalize [info script]]] wak.tcl]
 
 namespace eval loopgain {
@@ -36,9 +33,7 @@ proc loopgain::tian {fwd ret iloop} {
     wak::ratio $numerator $denominator
 }
 
-# Loop gain over frequency from loopgain_ac.dat: the forward side (fwd) and the return side
-# (ret) of the break with 1 V in the 0 V source, and the current through the source from the
-# return side to the forward side (iloop) with 1 A injected into the forward side
+# Loop gain over frequency
 proc loopgain::from_table {table} {
     set columns {}
     foreach name {fwd ret iloop} {
@@ -52,7 +47,7 @@ proc loopgain::from_table {table} {
     list [wak::column $table frequency] $gains
 }
 
-# Unwrapped phase in degrees and magnitude in dB of each gain
+# Unwrapped phase and magnitude
 proc loopgain::bode {gains} {
     set magnitudes {}
     set phases {}
@@ -74,8 +69,7 @@ proc loopgain::bode {gains} {
     list $magnitudes $phases
 }
 
-# Points where values pass level, as {frequency fraction index}: interpolated on a log
-# frequency axis between samples index and index + 1
+# Level crossings on a log axis
 proc loopgain::passes {frequencies values level} {
     set found {}
     for {set index 0} {$index < [llength $values] - 1} {incr index} {
@@ -96,19 +90,10 @@ proc loopgain::between {values index fraction} {
     expr {$a + $fraction * ([lindex $values $index+1] - $a)}
 }
 
-# Margins of a loop gain that is positive at low frequency in a negative-feedback loop: a
-# dict of phase_margin_deg, unity_hz, crossings and gain_margin_db. The phase margin is 180
-# degrees less the magnitude of the phase, unwrapped from the lowest frequency, where |T|
-# crosses unity. The gain margin is taken where the phase first passes -180 degrees above
-# the last crossing, and is left out when it never does.
-#
-# Where the Bode margins cannot judge the loop, an error says why:
-# - T at the lowest frequency is below unity, or its phase is 90 degrees or more from 0
-# - T at the highest frequency is still at or above unity (no crossing in the sweep)
-# - the phase leads by more than 90 degrees below the last crossing (right-half-plane poles)
-# - one crossing, with the phase passing -180 degrees more than once below it
-# - several crossings, with the phase passing -180 degrees below the last one
-# With several crossings and none of these, the least margin among them is given.
+# Phase and gain margins
+# A loop that Bode margins cannot judge (no gain at low frequency, no crossing in the sweep,
+# right-half-plane poles, or the phase passing -180 degrees below a crossing) is an error,
+# because its margin would be a number with no meaning.
 proc loopgain::margins {frequencies gains} {
     if {[llength $frequencies] != [llength $gains] || [llength $frequencies] < 3} {
         error "loopgain: the sweep needs three or more frequencies, each with a gain"
@@ -178,8 +163,7 @@ proc loopgain::margins {frequencies gains} {
 
 # OP POINT AGAINST THE RAMP
 
-# Largest distance in volts over x, vbg, c and VMIR of the op point (op_NAME in
-# loopgain_op.dat) from the last sample of the ramp (loopgain_ramp.dat)
+# Op point against the ramp's end
 proc loopgain::ramp_error {op ramp} {
     variable nodes
     set distances {}

@@ -1,7 +1,6 @@
-# Signed phase error and imbalance at 3 GHz of one mismatch sample.
-# usage: tclsh measure/mismatch.tcl RUNDIR
 set here [file dirname [file normalize [info script]]]
 source [file join $here wak.tcl]
+wak::arguments 1 1 "tclsh measure/mismatch.tcl RUNDIR"
 
 set folder [lindex $argv 0]
 

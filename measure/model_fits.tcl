@@ -1,4 +1,3 @@
-# usage: tclsh measure/model_fits.tcl FITS OUTDIR CORNER...
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here wak.tcl]

@@ -1,7 +1,3 @@
-# Figures of the noise bench: output and input-referred density, noise figure, the carrier
-# at a 0 dBm LO and the floor against it, with the largest contributors.
-# usage: tclsh measure/noise.tcl ?-csv FILE? FOLDER CORNER ?CORNER ...?
-# Each corner's run lies in FOLDER/CORNER, as make noise leaves it.
 set here [file dirname [file normalize [info script]]]
 source [file join $here wak.tcl]
 source [file join $here common.tcl]

@@ -1,9 +1,7 @@
-# Input 1 dB compression point at 6 GHz, the lower of I and Q.
-# usage: tclsh measure/p1db.tcl RUNDIR FREQUENCY LEVEL...
-# Every level named must have its table, so a run that failed can't pass unseen.
 set here [file dirname [file normalize [info script]]]
 source [file join $here wak.tcl]
 source [file join $here common.tcl]
+wak::arguments 5 -1 "tclsh measure/p1db.tcl RUNDIR FREQUENCY LEVEL LEVEL LEVEL..."
 
 set folder [lindex $argv 0]
 set frequency [lindex $argv 1]

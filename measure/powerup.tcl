@@ -1,9 +1,7 @@
-# Power-up figures: settling after a 100 ns ramp, idle ripple, the peaks on the way up,
-# and whether the ramp ends in the live state that the op point finds.
-# usage: tclsh measure/powerup.tcl RUNDIR
 set here [file dirname [file normalize [info script]]]
 source [file join $here wak.tcl]
 source [file join $here common.tcl]
+wak::arguments 1 1 "tclsh measure/powerup.tcl RUNDIR"
 
 set folder [lindex $argv 0]
 set ramp_end 110e-9

@@ -1,11 +1,10 @@
-# Figures of the core's own small-signal bench, from the table that benches/quad_core_ac.sp writes.
-# usage: tclsh measure/quad_core.tcl RUNDIR
 source [file join [file dirname [info script]] wak.tcl]
+wak::arguments 1 1 "tclsh measure/quad_core.tcl RUNDIR"
 
 set folder [lindex $argv 0]
 set ac [wak::read_table [file join $folder quad_core_ac.dat]]
 
-# The source drives 1 V differential
+# 1 V differential source
 set gains_i {}
 set gains_q {}
 set imbalances {}

@@ -1,7 +1,6 @@
-# Figures of the quadrature bench: delay of Q behind I from zero crossings, and the swing.
-# usage: tclsh measure/quadrature.tcl RUNDIR FREQUENCY
 source [file join [file dirname [info script]] wak.tcl]
 source [file join [file dirname [info script]] common.tcl]
+wak::arguments 2 2 "tclsh measure/quadrature.tcl RUNDIR FREQUENCY"
 
 lassign $argv folder frequency
 set table [wak::read_table [file join $folder quadrature_tran.dat]]

@@ -1,13 +1,12 @@
-# Figures of the small-signal bench, from the tables that benches/sparam.sp writes.
-# usage: tclsh measure/sparam.tcl RUNDIR
 source [file join [file dirname [info script]] wak.tcl]
 source [file join [file dirname [info script]] common.tcl]
+wak::arguments 1 1 "tclsh measure/sparam.tcl RUNDIR"
 
 set folder [lindex $argv 0]
 set ac [wak::read_table [file join $folder sparam_ac.dat]]
 set sp [wak::read_table [file join $folder sparam_sp.dat]]
 
-# The port's EMF is 1 V, so the available differential voltage is 0.5 V
+# 1 V of EMF, 0.5 V available
 set available 0.5
 
 # STAGE OUTPUTS

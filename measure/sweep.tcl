@@ -1,9 +1,7 @@
-# Snaps of the supply current on the way up and down a supply sweep, and how far the two
-# ways differ over the specified supply range.
-# usage: tclsh measure/sweep.tcl TABLE CORNER
 set here [file dirname [file normalize [info script]]]
 source [file join $here wak.tcl]
 source [file join $here common.tcl]
+wak::arguments 2 2 "tclsh measure/sweep.tcl TABLE CORNER"
 
 lassign $argv path corner
 set table [wak::read_table $path]

@@ -1,4 +1,3 @@
-# Figures of the model's frequency and drive sweeps, on top of wak.tcl
 namespace eval sweeps {}
 
 # Peak differential voltage that the 100 ohm LO source puts across a matched load

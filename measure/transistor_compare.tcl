@@ -1,5 +1,3 @@
-# usage: tclsh measure/transistor_compare.tcl TRANSISTORS MODEL OUTDIR CORNER...
-# TRANSISTORS holds the p1db and drive runs of signoff sim, MODEL the drive sweep's runs.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here wak.tcl]

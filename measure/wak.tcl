@@ -1,4 +1,3 @@
-# Measurement routines for the Wakquad benches: tables written by ngspice's wrdata in, figures out.
 package provide wak 1.0
 
 namespace eval wak {
@@ -7,8 +6,7 @@ namespace eval wak {
 
 # TABLES
 
-# A wrdata file written with wr_singlescale and wr_vecnames. A complex vector has two
-# columns under one name; they come back as NAME (real part) and NAME.im.
+# A complex vector's two columns come back as NAME and NAME.im.
 proc wak::read_table {path} {
     if {![file readable $path]} {
         error "wak: no table at '$path'"
@@ -76,7 +74,7 @@ proc wak::column {table name} {
     dict get $table $name
 }
 
-# Column names that match a glob pattern, in table order
+# Columns matching a pattern
 proc wak::columns_like {table pattern} {
     set found {}
     foreach name [dict keys $table] {
@@ -103,7 +101,7 @@ proc wak::least {values} {
     tcl::mathfunc::min {*}$values
 }
 
-# The value of largest magnitude, sign kept
+# Largest magnitude, signed
 proc wak::worst {values} {
     if {![llength $values]} {
         error "wak: no values to take the worst of"
@@ -124,7 +122,7 @@ proc wak::db {ratio} {
     expr {20.0 * log10($ratio)}
 }
 
-# Angle wrapped into (-180, 180]
+# Wrap to (-180, 180]
 proc wak::wrap_deg {angle} {
     set angle [expr {fmod($angle, 360.0)}]
     if {$angle > 180.0} {
@@ -137,15 +135,14 @@ proc wak::wrap_deg {angle} {
 
 # SMALL SIGNAL
 
-# v(plus) - v(minus) at one row of an AC table, as a phasor {re im}
+# Differential phasor at one row
 proc wak::difference {table plus minus {index 0}} {
     set re [expr {[lindex [column $table v($plus)] $index] - [lindex [column $table v($minus)] $index]}]
     set im [expr {[lindex [column $table v($plus).im] $index] - [lindex [column $table v($minus).im] $index]}]
     list $re $im
 }
 
-# I and Q as complex phasors {re im}: amplitude imbalance in dB (I over Q) and phase
-# error in degrees (Q lagging I by more than 90 is positive)
+# Imbalance (I over Q) and phase error, positive when Q lags by more than 90 degrees
 proc wak::balance {i q} {
     lassign $i ire iim
     lassign $q qre qim
@@ -159,7 +156,7 @@ proc wak::balance {i q} {
     list [db [expr {$imag / $qmag}]] $error
 }
 
-# Image rejection in dB of a quadrature pair with this imbalance and phase error
+# Image rejection
 proc wak::image_rejection_db {imbalance_db error_deg} {
     set gain [expr {pow(10.0, $imbalance_db / 20.0)}]
     set cosine [expr {cos($error_deg * $wak::pi / 180.0)}]
@@ -171,7 +168,7 @@ proc wak::image_rejection_db {imbalance_db error_deg} {
     expr {10.0 * log10($wanted / $image)}
 }
 
-# Differential VSWR from the input impedance {re im} and the reference resistance
+# Differential VSWR
 proc wak::vswr {impedance reference} {
     lassign $impedance re im
     set denominator [expr {hypot($re + $reference, $im)}]
@@ -197,7 +194,7 @@ proc wak::ratio {numerator denominator} {
 
 # TRANSIENT
 
-# Indices of the samples from t0 through a whole number of periods, on a uniform grid
+# Whole periods from t0
 proc wak::window {times frequency t0} {
     set count [llength $times]
     if {$count < 3} {
@@ -255,7 +252,7 @@ proc wak::amplitude {phasor} {
     expr {hypot($re, $im)}
 }
 
-# Times where v crosses zero going up (edge rise) or down (edge fall), interpolated
+# Zero crossings of one edge
 proc wak::crossings {times values edge {t0 -1e99}} {
     if {$edge ni {rise fall}} {
         error "wak: edge is rise or fall, not '$edge'"
@@ -275,8 +272,7 @@ proc wak::crossings {times values edge {t0 -1e99}} {
     return $found
 }
 
-# Mean delay of the rising crossings of late behind those of early, in degrees of
-# a period (0 to 360)
+# Delay of late behind early, 0 to 360 degrees
 proc wak::delay_deg {times early late frequency t0} {
     set early_edges [crossings $times $early rise $t0]
     set late_edges [crossings $times $late rise $t0]
@@ -306,7 +302,7 @@ proc wak::delay_deg {times early late frequency t0} {
     expr {360.0 * $sum / [llength $delays]}
 }
 
-# Peak-to-peak, least and mean of the samples at or after t0
+# Peak-to-peak, least and mean from t0
 proc wak::after {times values t0} {
     set kept {}
     foreach time $times value $values {
@@ -340,7 +336,7 @@ proc wak::mean {times values t0 {t1 1e99}} {
     expr {$sum / $count}
 }
 
-# Time after t0 from which y stays within tolerance (a fraction) of its last value
+# Settling time to a fraction of the final value
 proc wak::settle {times values t0 tolerance} {
     set final [lindex $values end]
     set band [expr {abs($final) * $tolerance}]
@@ -361,8 +357,7 @@ proc wak::settle {times values t0 tolerance} {
 
 # COMPRESSION
 
-# Input 1 dB compression point from input powers and output fundamentals (both in dBm
-# or both in dB of a common reference). The gain of the lowest input is the small-signal one.
+# Input P1dB, with the lowest input's gain as the small-signal gain
 proc wak::p1db {inputs outputs} {
     if {[llength $inputs] != [llength $outputs] || [llength $inputs] < 3} {
         error "wak: P1dB needs three or more input and output levels, paired"
@@ -387,9 +382,20 @@ proc wak::p1db {inputs outputs} {
     error "wak: no 1 dB compression up to [lindex $points end 0] dBm"
 }
 
+# ARGUMENTS
+
+# Argument count, or the usage
+proc wak::arguments {least most usage} {
+    set count [llength $::argv]
+    if {$count < $least || ($most >= 0 && $count > $most)} {
+        puts stderr "usage: $usage"
+        exit 2
+    }
+}
+
 # FIGURES OUT
 
-# Prints 'name = value' in the form that the sign-off reads
+# Figure line for the sign-off
 proc wak::report {name value} {
     if {![string is double -strict $value] || [string match -nocase *n* $value]} {
         error "wak: figure $name is '$value', not a number"

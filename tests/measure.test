@@ -216,4 +216,25 @@ test differential-missing {a missing output column is refused} -body {
     differential [dict create ip {1 2}] ip in
 } -returnCodes error -match glob -result {*no column*}
 
+# ARGUMENTS
+proc run_script {args} {
+    global root
+    set status [catch {exec [info nameofexecutable] {*}$args 2>@1} output options]
+    set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $code $output
+}
+
+test arguments-missing {a bench script without its run folder stops with its usage} -body {
+    run_script [file join $root measure sparam.tcl]
+} -result {2 {usage: tclsh measure/sparam.tcl RUNDIR}}
+
+test arguments-extra {one word too many is refused as well} -body {
+    run_script [file join $root measure quadrature.tcl] folder 3e9 extra
+} -result {2 {usage: tclsh measure/quadrature.tcl RUNDIR FREQUENCY}}
+
+test arguments-levels {the compression script needs three levels or more} -body {
+    run_script [file join $root measure p1db.tcl] folder 6e9 -10 0
+} -result {2 {usage: tclsh measure/p1db.tcl RUNDIR FREQUENCY LEVEL LEVEL LEVEL...}}
+
 cleanupTests

@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/blockrun.tcl ?-extracted? DECK CORNER OUTDIR
-# Runs a block bench (a plain deck with no models of its own) at one corner.
-# The kit's models, temperature and vdd go in after the title line.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools corners.tcl]

@@ -1,8 +1,5 @@
-# Corner table for the block benches run outside signoff.
-# The five signed-off corners repeat signoff/wakquad.limits.toml. The crossings are run
-# once outside CI before the corners are closed.
-
 namespace eval corners {
+    # The five signed-off corners repeat the locked limits, and the four crossings follow
     variable table {
         tt        {mos tt res typ cap typ hbt typ vdd 1.8  temp 27}
         ss_cold   {mos ss res wcs cap wcs hbt wcs vdd 1.71 temp -40}

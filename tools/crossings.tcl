@@ -1,9 +1,3 @@
-# Runs the whole circuit's sparam, drive and p1db benches and the input buffer's compression bench
-# at the corners that the signed-off five leave out, with the core's extracted netlist, and
-# holds each figure to the rows that apply at every corner. Outside CI; the results go into
-# doc/design_review.rst.
-# usage: tclsh tools/crossings.tcl [CROSSING ...]
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools corners.tcl]
 source [file join $root tools extracted.tcl]

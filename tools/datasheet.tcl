@@ -1,9 +1,3 @@
-# Writes doc/datasheet_tables.rst, the datasheet's tables of figures, from one sign-off run of
-# both configurations (signoff run signoff/quad_core.toml and signoff/wakquad.toml) in a
-# clean clone. The clone's commit names the run; the run's recorded inputs must equal the
-# clone's files, so that the figures belong to that commit.
-# usage: tclsh tools/datasheet.tcl CLONE [OUTPUT]
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure wak.tcl]
 

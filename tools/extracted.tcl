@@ -1,5 +1,3 @@
-# A copy of benches/dut.inc whose wakquad reads the core's extracted netlist in place of
-# circuits/quad_core.sp, because the rows judge the drawn core from its extraction.
 namespace eval extracted {}
 
 proc extracted::dut {root folder} {

@@ -1,16 +1,9 @@
-# Writes benches/nodeset.inc: a .nodeset of every node of the whole circuit in its live
-# state, taken at the end of a supply ramp at the four outer corners and interpolated in
-# supply and temperature, so that Newton starts near the live state at every corner and
-# sample. A bench sets tnode to the corner's temperature (alterparam, then reset).
-# usage: tclsh tools/nodeset.tcl [OUTPUT]
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 set output [expr {[llength $argv] ? [lindex $argv 0] : [file join $root benches nodeset.inc]}]
 source [file join $root measure wak.tcl]
 source [file join $root tools corners.tcl]
 
 # OUTER CORNERS
-# They span the supply and temperature ranges: low and high supply, cold and hot.
 set outer {ss_cold ss_hot ff_cold ff_hot}
 set low_vdd [dict get [corners::get ss_cold] vdd]
 set high_vdd [dict get [corners::get ff_cold] vdd]
@@ -25,7 +18,6 @@ foreach {corner vdd temp} [list ss_cold $low_vdd $cold ss_hot $low_vdd $hot ff_c
 }
 
 # LIVE STATES, ONE RAMP PER CORNER
-# The four ramps run side by side, and closing each pipe waits for it.
 set runs {}
 foreach corner $outer {
     set folder [file join $root build nodeset $corner]

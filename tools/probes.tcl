@@ -1,7 +1,3 @@
-# Finds every npn13G2 under the top cell of circuits/ and names its collector and emitter
-# nets as a bench sees them, for the benches' .save lines and their measurements.
-# usage: tclsh tools/probes.tcl [OUTPUT]   (writes benches/hbt_probes.inc by default)
-
 namespace eval probes {
     variable subckts [dict create]
     # Cells simulated from their extracted netlist, which is flat: below them a device is
@@ -70,8 +66,7 @@ proc probes::read_circuits {folder} {
 
 # HBTS BELOW A CELL
 
-# Each HBT under cell, placed as instance with its ports on the given nets:
-# {path collector base emitter} with flat net names
+# HBTs as {path collector base emitter}
 proc probes::hbts {cell instance nets {flat 0}} {
     variable subckts
     variable drawn
@@ -128,7 +123,7 @@ proc probes::top_hbts {folder {netlist extracted}} {
     return -code $status $found
 }
 
-# An emitter follower: collector on the supply, emitter not on ground
+# Follower test
 proc probes::is_follower {hbt} {
     lassign $hbt path collector base emitter
     expr {$collector eq "vcc" && $emitter ne "0"}

@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/sweeprun.tcl ?-jobs N? ?-frequencies LIST? ?-levels LIST? DECK FITS OUTDIR CORNER...
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure sweeps.tcl]
 
