@@ -1,14 +1,16 @@
 Drawn core
 ==========
 
-The PPF and both drivers are drawn as one cell, ``quad_core``, by ``layout/quad_core.py`` with
-the kit's PCells (rppd, cmim, ptap1 and the npn13G2 generator for the three-emitter sinks) and
-the kit's own npn13G2 cell from sg13g2_pr.gds for the followers. ``make layout`` writes
-``build/gds/quad_core.gds``. The cell passes the kit's DRC deck, matches its schematic
-(``circuits/quad_core.sp``) in signoff's LVS, and every whole-circuit row simulates its
-extracted netlist. This is the third cut. Its filter and drivers are the second cut's, and
-the outputs now leave the core in pairs, IP with IN on the west side and QP with QN on the
-north side.
+The PPF and both drivers form one cell, ``quad_core``. Its four phases are quarter turns of one
+arm round a common VSS point, with stage 4 innermost, each follower under its own PPF output
+and its sink beside it. The outputs leave the core in pairs, IP with IN on the west side and
+QP with QN on the north side.
+
+The cell is drawn by ``layout/quad_core.py`` with the kit's PCells (rppd, cmim, ptap1 and the
+npn13G2 generator for the three-emitter sinks) and the kit's own npn13G2 cell from
+sg13g2_pr.gds for the followers, and ``make layout`` writes ``build/gds/quad_core.gds``. It
+passes the kit's DRC deck and matches its schematic (``circuits/quad_core.sp``) in signoff's
+LVS, and every whole-circuit row simulates its extracted netlist.
 
 .. image:: quad_core.png
    :width: 600
