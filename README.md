@@ -20,49 +20,7 @@ AC-coupled into the mixer.
 
 ## Results
 
-Every figure is the worst over the five corners (tt; ss_cold and ss_hot at 1.71 V; ff_cold and ff_hot at 1.89 V; -40 and 85 C), from `signoff run` of both configurations in a fresh clone at commit 2d48640 (`.ci/run`), the run that `doc/datasheet.rst` reports. The whole-circuit rows simulate the drawn core (`quad_core`, the PPF and both drivers) from its extracted netlist, with the bias and the input buffer as schematics with estimated wire loads, because those two are not drawn yet. Rows marked open stand in `signoff/pending`.
-
-| row | limit | worst | corner | netlist |
-|---|---|---|---|---|
-| I/Q amplitude imbalance, 1.5 to 6 GHz | at most 0.5 dB | 0.013 dB | ff_hot | core extracted |
-| phase error, 1.5 to 6 GHz | at most 3 deg | 0.65 deg | ff_cold | core extracted |
-| phase error at tt (stretch) | at most 1 deg | 0.65 deg | tt | core extracted |
-| phase error at 3 GHz, mean plus and minus three sigma of 30 mismatch samples | within 3 deg | -2.63 to +2.24 deg | ss_hot | core extracted |
-| imbalance of the fundamental at a 0 dBm LO | at most 0.5 dB | 0.017 dB | ff_hot | core extracted |
-| phase error of the fundamental at a 0 dBm LO | at most 3 deg | 0.63 deg | tt | core extracted |
-| differential VSWR into 100 ohm | at most 2.0 | 1.10 | ff_hot | core extracted |
-| gain to each output, -10 dBm LO | at least -4 dB | -3.26 dB | ss_hot | core extracted |
-| input P1dB at 6 GHz | at least 0 dBm | +2.06 dBm | ss_hot | core extracted |
-| input P1dB at 6 GHz at tt (stretch) | at least 3 dBm | +2.31 dBm (missed, open) | tt | core extracted |
-| largest HBT Vce, DC and 0 dBm LO | at most 1.6 V | 1.31 V | ff_hot | core extracted |
-| supply current | at most 30 mA | 26.1 mA | tt | core extracted |
-| delay of Q behind I at 3 GHz, -10 dBm | 87 to 93 deg | 89.5 deg | tt | core extracted |
-| smaller I or Q swing at 3 GHz, -10 dBm | at least 178 mV | 233 mV | ff_hot | core extracted |
-| settling after a 100 ns supply ramp | at most 1000 ns | 419 ns | ss_cold | core extracted |
-| idle ripple on each output, VMIR and VB_PAIR | at most 1 mV | under 0.0001 mV | all | core extracted |
-| model gain against the transistors at 3 GHz | at most 0.5 dB | 0.027 dB | ss_hot | model, against the core extracted |
-| zero-crossing delay at 0 dBm, distance from 90 deg (own row) | at most 3 deg | 2.17 deg | tt | core extracted |
-| end of a 100 ns ramp against the live op point (own row) | at most 5 % | 0.0009 % | ff_cold | core extracted |
-| end of a 1 ms ramp against the live op point (own row) | at most 5 % | 0.0009 % | ff_cold | core extracted |
-| supply current of that op point (own row) | at least 15 mA | 23.9 mA | ss_hot | core extracted |
-| largest supply current on the 100 ns ramp over its final value (own row) | at most 10 % | 15.2 % (missed, open) | ss_cold | core extracted |
-| largest VMIR on the 100 ns ramp over its final value (own row) | at most 10 mV | 6.1 mV | ss_cold | core extracted |
-| largest supply current on the 1 ms ramp over its final value (own row) | at most 10 % | 2.9 % | ff_cold | core extracted |
-| largest VMIR on the 1 ms ramp over its final value (own row) | at most 10 mV | 4.4 mV | ff_hot | core extracted |
-| VB_PAIR shift from attaching the LO (own row) | at most 5 mV | 0.0003 mV | ss_hot | core extracted |
-| phase margin of the bias core loop (own row) | at least 45 deg | 77.5 deg | ff_hot | core extracted |
-| phase margin of the base-line helper loop (own row) | at least 45 deg | 67.1 deg | ff_cold | core extracted |
-| op point of each loop-gain run against the end of the 100 ns ramp (own rows) | at most 1 mV | 0.0002 mV | ss_hot | core extracted |
-| model gain to each output, 1.5 to 6 GHz (own row) | at least -4 dB | -3.33 dB | ss_hot | model |
-| phase error of the core alone, 1.5 to 6 GHz (`quad_core`, own row) | at most 3 deg | 0.65 deg | ff_cold | extracted |
-
-The image rejection computed from the small-signal imbalance and phase error is 44.8 dB with the worst of each taken together (0.013 dB and 0.65 deg), from the same run. At a 0 dBm LO the peak-to-peak imbalance is 0.22 dB at worst (ff_hot) and the least emitter-follower current 0.37 mA (ss_cold). The core passes DRC and LVS in the same run. The whole run of `.ci/run` took 2 min 28 s on 8 cores with an empty HOME.
-
-The additive noise floor at 3 GHz is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. From `.noise` at the operating point, with no LO swing, against the carrier at a 0 dBm LO, it is -148.4 dBc/Hz at worst (ss_hot), half AM and half PM, with an output density of up to 9.6 nV/sqrt(Hz) on each differential pair and a noise figure of 25.1 dB against the 100 ohm source (`make noise` on the extracted core at commit 37c14b8, figures of every corner in `doc/noise.csv`).
-
-The model sweeps (`make sweep-frequency sweep-compare` at commit 18c9d88) give the model's gain within 0.18 dB of the transistors' from 0.5 to 8 GHz at every corner, and its input P1dB at 6 GHz 0.32 to 0.43 dB above the transistors' `p1db` bench. On the model the zero-crossing delay stays within 3 deg of 90 up to +1 dBm, and the image rejection of the fundamental above 44.7 dB up to +5 dBm. The tables, pictures and every disagreement are in `doc/sweeps.rst`, and the datasheet is `doc/datasheet.rst`.
-
-Outside CI, on the extracted core: `make crossings` met every row at x_slow_hv, x_fast_lv, x_rc_hi and x_rc_lo (commit cd28e11, the circuit and layout of this run), and `make supply-sweep` and `make forced-states` found no second state at the five corners (same commit). The figures are in `doc/design_review.rst`.
+The datasheet (`doc/datasheet.rst`) reports every row of the specification and every project row with its limit, its worst figure over the five corners, the corner and the netlist it came from. Its tables (`doc/datasheet_tables.rst`) are generated by `make datasheet-tables` from one whole sign-off run of both configurations in a clean clone, and they name the commit of that run, so this page copies no figure from them. Every row that is not met stands in `signoff/pending`, which `make test` prints, with its best figure and the reason. The runs made outside CI (the crossings, the supply sweep, the forced states, the noise estimate and the model sweeps) are in `doc/design_review.rst`, `doc/design_notes.rst` and `doc/sweeps.rst`, each with the run that made it.
 
 ## Use
 
