@@ -391,41 +391,170 @@ proc fit::without_parallel {impedance r} {
     cdiv {1.0 0.0} [csub [cdiv {1.0 0.0} $impedance] [list [expr {1.0 / $r}] 0.0]]
 }
 
-# A resistance and a capacitance in series with this impedance at omega: {r c}
-proc fit::series_rc {impedance omega} {
-    lassign $impedance re im
-    if {$re <= 0} {
-        error "fit: the impedance $re ${im}j ohm has no positive resistance"
+# A resistance and a capacitance in series, from the impedance at several frequencies, each
+# {re im} at its omega, by least squares in ohms: {r c}
+proc fit::series_rc {impedances omegas} {
+    if {[llength $impedances] != [llength $omegas] || ![llength $omegas]} {
+        error "fit: a series RC needs one impedance at each frequency"
     }
-    if {$im >= 0} {
-        error "fit: the impedance $re ${im}j ohm is not capacitive, so it has no series capacitance"
+    set resistance 0.0
+    set sxw 0.0
+    set sww 0.0
+    foreach impedance $impedances omega $omegas {
+        lassign $impedance re im
+        if {![string is double -strict $re] || ![string is double -strict $im] || ![string is double -strict $omega] || $omega <= 0} {
+            error "fit: '$impedance' ohm at '$omega' rad/s is no point of an impedance"
+        }
+        if {$re <= 0} {
+            error "fit: the impedance $re ${im}j ohm has no positive resistance"
+        }
+        set resistance [expr {$resistance + $re}]
+        set sxw [expr {$sxw + $im / $omega}]
+        set sww [expr {$sww + 1.0 / ($omega * $omega)}]
     }
-    list $re [expr {-1.0 / ($omega * $im)}]
+    # im = -1 / (omega c), linear in 1 / c
+    set elastance [expr {-$sxw / $sww}]
+    if {$elastance <= 0} {
+        error "fit: the impedance is not capacitive, so it has no series capacitance"
+    }
+    list [expr {$resistance / [llength $impedances]}] [expr {1.0 / $elastance}]
 }
 
-# A capacitance and a conductance to ground with this admittance at omega: {c g}
-proc fit::shunt_cg {admittance omega} {
-    lassign $admittance re im
-    if {$im < 0} {
-        error "fit: the admittance $re ${im}j S is inductive, so it has no shunt capacitance"
+# A capacitance to ground from the admittance at several frequencies, each {re im} at its
+# omega, by least squares on the susceptance (F)
+proc fit::capacitance {admittances omegas} {
+    if {[llength $admittances] != [llength $omegas] || ![llength $omegas]} {
+        error "fit: a capacitance needs one admittance at each frequency"
     }
-    list [expr {$im / $omega}] $re
+    set sbw 0.0
+    set sww 0.0
+    foreach admittance $admittances omega $omegas {
+        lassign $admittance re im
+        if {![string is double -strict $re] || ![string is double -strict $im] || ![string is double -strict $omega] || $omega <= 0} {
+            error "fit: '$admittance' S at '$omega' rad/s is no point of an admittance"
+        }
+        set sbw [expr {$sbw + $im * $omega}]
+        set sww [expr {$sww + $omega * $omega}]
+    }
+    set farad [expr {$sbw / $sww}]
+    if {$farad < 0} {
+        error "fit: the admittance is inductive ($farad F), so it has no shunt capacitance"
+    }
+    return $farad
 }
 
 # A follower's input: c_out to ground and c_pi from its base to its emitter, which follows
-# the base by the ratio gain. From the admittance at the base, at omega: {c_out c_pi}
-proc fit::bootstrapped {admittance gain omega} {
-    lassign $admittance re im
-    lassign $gain gre gim
-    if {$gim >= 0 || $re >= 0} {
-        error "fit: a follower whose emitter does not lag its base (gain $gre ${gim}j) or whose input conductance is not negative ($re S) has no bootstrapped capacitance"
+# the base by the complex ratio gain. From the admittance at the base at several
+# frequencies, each with its gain and omega: {c_out c_pi}. The conductance omega Im(gain)
+# c_pi sets c_pi, and the susceptance omega (c_out + (1 - Re(gain)) c_pi) then sets c_out,
+# each by least squares; the susceptance alone would hardly tell the two apart.
+proc fit::bootstrapped {admittances gains omegas} {
+    if {[llength $admittances] != [llength $omegas] || [llength $gains] != [llength $omegas] || ![llength $omegas]} {
+        error "fit: a follower's input needs one admittance and one gain at each frequency"
     }
-    set c_pi [expr {$re / ($omega * $gim)}]
-    set c_out [expr {$im / $omega - $c_pi * (1.0 - $gre)}]
+    set sga 0.0
+    set saa 0.0
+    foreach admittance $admittances gain $gains omega $omegas {
+        lassign $admittance re im
+        lassign $gain gre gim
+        foreach number [list $re $im $gre $gim $omega] {
+            if {![string is double -strict $number]} {
+                error "fit: '$admittance' S with gain '$gain' at '$omega' rad/s is no point of a follower"
+            }
+        }
+        if {$omega <= 0} {
+            error "fit: a follower's input needs a frequency above zero, not $omega rad/s"
+        }
+        if {$gim >= 0 || $re >= 0} {
+            error "fit: a follower whose emitter does not lag its base (gain $gre ${gim}j) or whose input conductance is not negative ($re S) has no bootstrapped capacitance"
+        }
+        set slope [expr {$omega * $gim}]
+        set sga [expr {$sga + $re * $slope}]
+        set saa [expr {$saa + $slope * $slope}]
+    }
+    set c_pi [expr {$sga / $saa}]
+    set sbw 0.0
+    set sww 0.0
+    foreach admittance $admittances gain $gains omega $omegas {
+        set rest [expr {[lindex $admittance 1] - $omega * (1.0 - [lindex $gain 0]) * $c_pi}]
+        set sbw [expr {$sbw + $rest * $omega}]
+        set sww [expr {$sww + $omega * $omega}]
+    }
+    set c_out [expr {$sbw / $sww}]
     if {$c_out < 0} {
         error "fit: the follower's input leaves a negative capacitance to ground ($c_out F)"
     }
     list $c_out $c_pi
+}
+
+# The mean of a list of numbers, the least-squares constant through them
+proc fit::mean {values} {
+    if {![llength $values]} {
+        error "fit: no values to take the mean of"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "fit: '$value' is not a number"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    expr {$sum / [llength $values]}
+}
+
+# ROWS OF A SWEEP
+
+# The rows whose frequency lies outside low to high
+proc fit::rows_outside {frequencies low high} {
+    set rows {}
+    set index 0
+    foreach f $frequencies {
+        if {![string is double -strict $f]} {
+            error "fit: '$f' is no frequency"
+        }
+        if {$f < $low || $f > $high} {
+            lappend rows $index
+        }
+        incr index
+    }
+    if {![llength $rows]} {
+        error "fit: no point of the sweep lies outside [expr {$low / 1e9}] to [expr {$high / 1e9}] GHz"
+    }
+    return $rows
+}
+
+# The rows from low to high, which must both be points of the grid (within 1 Hz)
+proc fit::rows_within {frequencies low high} {
+    set rows {}
+    set index 0
+    foreach f $frequencies {
+        if {![string is double -strict $f]} {
+            error "fit: '$f' is no frequency"
+        }
+        if {$f >= $low - 1.0 && $f <= $high + 1.0} {
+            lappend rows $index
+        }
+        incr index
+    }
+    if {![llength $rows] || abs([lindex $frequencies [lindex $rows 0]] - $low) > 1.0
+            || abs([lindex $frequencies [lindex $rows end]] - $high) > 1.0} {
+        error "fit: the sweep does not reach from [expr {$low / 1e9}] to [expr {$high / 1e9}] GHz with a point at each end"
+    }
+    return $rows
+}
+
+# Two runs' frequency columns must hold the same points (within 1 Hz) for their gains to be
+# compared row by row
+proc fit::same_grid {these those} {
+    if {[llength $these] != [llength $those] || ![llength $these]} {
+        error "fit: the runs have [llength $these] and [llength $those] frequencies"
+    }
+    foreach a $these b $those {
+        if {![string is double -strict $a] || ![string is double -strict $b] || abs($a - $b) > 1.0} {
+            error "fit: the runs' grids differ ($a Hz against $b Hz)"
+        }
+    }
+    llength $these
 }
 
 # WORST GAP

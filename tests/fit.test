@@ -30,6 +30,11 @@ proc response {gain pole} {
     list $frequencies $magnitudes
 }
 
+# omega at the band's ends, where the fit reads its block runs
+proc ends {} {
+    list [expr {2 * acos(-1) * 1.5e9}] [expr {2 * acos(-1) * 6e9}]
+}
+
 # The pair's law of known v_lin and v_nl, swept through the clip on both sides
 proc law_sweep {v_lin v_nl {reach 0.999}} {
     set inputs {}
@@ -115,33 +120,179 @@ test thevenin-known {a known source comes back from its two runs} -body {
         [near [lindex $z 0] 10.0 1e-12] [near [lindex $z 1] -5.0 1e-12]
 } -result {1 1 1 1}
 
-test series-rc-known {11 ohm and 6.5 pF come back at 3 GHz} -body {
-    set omega [expr {2 * acos(-1) * 3e9}]
-    lassign [fit::series_rc [list 11.0 [expr {-1.0 / ($omega * 6.5e-12)}]] $omega] r c
+# FITS AT THE BAND'S ENDS
+
+test series-rc-known {11 ohm and 6.5 pF come back from 1.5 and 6 GHz} -body {
+    set omegas [ends]
+    set impedances {}
+    foreach omega $omegas {
+        lappend impedances [list 11.0 [expr {-1.0 / ($omega * 6.5e-12)}]]
+    }
+    lassign [fit::series_rc $impedances $omegas] r c
     list [near $r 11.0 1e-12] [near $c 6.5e-12 1e-12]
 } -result {1 1}
 
+test series-rc-drift {a resistance that drifts between the ends comes back as their mean, in either order} -body {
+    set omegas [ends]
+    set impedances [list [list 10.0 [expr {-1.0 / ([lindex $omegas 0] * 5e-12)}]] \
+        [list 13.0 [expr {-1.0 / ([lindex $omegas 1] * 5e-12)}]]]
+    lassign [fit::series_rc $impedances $omegas] r c
+    lassign [fit::series_rc [lreverse $impedances] [lreverse $omegas]] r_back c_back
+    list [near $r 11.5 1e-12] [near $c 5e-12 1e-12] [near $r_back 11.5 1e-12] [near $c_back 5e-12 1e-12]
+} -result {1 1 1 1}
+
 test series-rc-inductive {an inductive impedance has no series capacitance} -body {
-    fit::series_rc {11.0 3.0} 1e10
+    fit::series_rc {{11.0 3.0} {11.0 12.0}} [ends]
 } -returnCodes error -match glob -result {*not capacitive*}
 
-test shunt-inductive {an inductive admittance has no shunt capacitance} -body {
-    fit::shunt_cg {1e-3 -1e-4} 1e10
+test series-rc-garbled {a garbled impedance is refused} -body {
+    fit::series_rc {{11.0 -3.0} {11.0 x}} [ends]
+} -returnCodes error -match glob -result {*no point of an impedance*}
+
+test series-rc-missing {an impedance without its frequency is refused} -body {
+    fit::series_rc {{11.0 -3.0} {11.0 -1.0}} [lrange [ends] 0 0]
+} -returnCodes error -match glob -result {*one impedance at each frequency*}
+
+test capacitance-known {77 fF comes back from 1.5 and 6 GHz, its conductance ignored} -body {
+    set omegas [ends]
+    set admittances {}
+    foreach omega $omegas {
+        lappend admittances [list 0.02 [expr {$omega * 77e-15}]]
+    }
+    near [fit::capacitance $admittances $omegas] 77e-15 1e-12
+} -result 1
+
+test capacitance-weighted {of 70 fF at 1.5 GHz and 80 fF at 6 GHz, least squares leans to 6 GHz, in either order} -body {
+    set omegas [ends]
+    set admittances [list [list 0.0 [expr {[lindex $omegas 0] * 70e-15}]] [list 0.0 [expr {[lindex $omegas 1] * 80e-15}]]]
+    list [near [fit::capacitance $admittances $omegas] [expr {(70e-15 + 16 * 80e-15) / 17}] 1e-12] \
+        [near [fit::capacitance [lreverse $admittances] [lreverse $omegas]] [expr {(70e-15 + 16 * 80e-15) / 17}] 1e-12]
+} -result {1 1}
+
+test capacitance-inductive {an inductive admittance has no shunt capacitance} -body {
+    fit::capacitance {{1e-3 -1e-4} {1e-3 -4e-4}} [ends]
 } -returnCodes error -match glob -result {*inductive*}
 
-test bootstrapped-known {c_out and c_pi come back from a follower's input admittance} -body {
-    set omega [expr {2 * acos(-1) * 3e9}]
-    set angle [expr {-15.0 * acos(-1) / 180}]
-    set gain [list [expr {0.95 * cos($angle)}] [expr {0.95 * sin($angle)}]]
-    set across [fit::cmul [list 0.0 [expr {$omega * 8e-15}]] [fit::csub {1.0 0.0} $gain]]
-    set admittance [fit::cadd [list 0.0 [expr {$omega * 4.6e-15}]] $across]
-    lassign [fit::bootstrapped $admittance $gain $omega] c_out c_pi
+test capacitance-garbled {a garbled admittance is refused} -body {
+    fit::capacitance {{1e-3 1e-4} {1e-3}} [ends]
+} -returnCodes error -match glob -result {*no point of an admittance*}
+
+test capacitance-missing {no admittance at all is refused} -body {
+    fit::capacitance {} {}
+} -returnCodes error -match glob -result {*one admittance at each frequency*}
+
+# A follower's input admittance and gain at one omega, for c_out and c_pi
+proc follower {omega c_out c_pi magnitude degrees} {
+    set angle [expr {$degrees * acos(-1) / 180}]
+    set gain [list [expr {$magnitude * cos($angle)}] [expr {$magnitude * sin($angle)}]]
+    set across [fit::cmul [list 0.0 [expr {$omega * $c_pi}]] [fit::csub {1.0 0.0} $gain]]
+    list [fit::cadd [list 0.0 [expr {$omega * $c_out}]] $across] $gain
+}
+
+test bootstrapped-known {c_out and c_pi come back from a follower's input at 1.5 and 6 GHz} -body {
+    set omegas [ends]
+    lassign [follower [lindex $omegas 0] 4.6e-15 8e-15 0.99 -5.0] y1 g1
+    lassign [follower [lindex $omegas 1] 4.6e-15 8e-15 0.90 -19.0] y2 g2
+    lassign [fit::bootstrapped [list $y1 $y2] [list $g1 $g2] $omegas] c_out c_pi
     list [near $c_out 4.6e-15 1e-9] [near $c_pi 8e-15 1e-9]
 } -result {1 1}
 
+test bootstrapped-one {at one frequency the fit solves the admittance exactly} -body {
+    set omega [expr {2 * acos(-1) * 3e9}]
+    lassign [follower $omega 4.6e-15 8e-15 0.95 -15.0] y g
+    lassign [fit::bootstrapped [list $y] [list $g] [list $omega]] c_out c_pi
+    list [near $c_out 4.6e-15 1e-9] [near $c_pi 8e-15 1e-9]
+} -result {1 1}
+
+test bootstrapped-drift {a c_pi that differs at the two ends lands between them, nearer the end that loads more, in either order} -body {
+    set omegas [ends]
+    lassign [follower [lindex $omegas 0] 4.6e-15 10e-15 0.99 -5.0] y1 g1
+    lassign [follower [lindex $omegas 1] 4.6e-15 7e-15 0.90 -19.0] y2 g2
+    lassign [fit::bootstrapped [list $y1 $y2] [list $g1 $g2] $omegas] - c_pi
+    lassign [fit::bootstrapped [list $y2 $y1] [list $g2 $g1] [lreverse $omegas]] - c_pi_back
+    list [expr {$c_pi > 7e-15 && $c_pi < 7.5e-15}] [near $c_pi_back $c_pi 1e-12]
+} -result {1 1}
+
 test bootstrapped-leading {an emitter that leads its base is refused} -body {
-    fit::bootstrapped {-1e-5 1e-4} {0.95 0.1} 1e10
+    fit::bootstrapped {{-1e-5 1e-4}} {{0.95 0.1}} {1e10}
 } -returnCodes error -match glob -result {*does not lag*}
+
+test bootstrapped-garbled {a garbled gain is refused} -body {
+    fit::bootstrapped {{-1e-5 1e-4} {-1e-4 2e-4}} {{0.99 -0.05} {0.9 ?}} [ends]
+} -returnCodes error -match glob -result {*no point of a follower*}
+
+test bootstrapped-missing {an admittance without its gain is refused} -body {
+    fit::bootstrapped {{-1e-5 1e-4} {-1e-4 2e-4}} {{0.99 -0.05}} [ends]
+} -returnCodes error -match glob -result {*one admittance and one gain*}
+
+test mean-known {the mean of unequal values} -body {
+    list [near [fit::mean {1.0 2.0 6.0}] 3.0 1e-12] [near [fit::mean {-6.0 2.0 1.0}] -1.0 1e-12]
+} -result {1 1}
+
+test mean-empty {no values are refused} -body {
+    fit::mean {}
+} -returnCodes error -match glob -result {*no values*}
+
+test mean-garbled {a value that is no number is refused} -body {
+    fit::mean {1.0 one}
+} -returnCodes error -match glob -result {*'one' is not a number*}
+
+# ROWS OF A SWEEP
+
+# The buffer's LO sweep: 16 points from 0.5 to 8 GHz
+proc sweep {} {
+    set frequencies {}
+    for {set k 1} {$k <= 16} {incr k} {
+        lappend frequencies [format %.8e [expr {$k * 0.5e9}]]
+    }
+    return $frequencies
+}
+
+test rows-outside-known {2 to 4 GHz are left out of the pole's sweep, ends and all} -body {
+    fit::rows_outside [sweep] 2e9 4e9
+} -result {0 1 2 8 9 10 11 12 13 14 15}
+
+test rows-outside-none {a sweep wholly inside the span is refused} -body {
+    fit::rows_outside {2e9 3e9 4e9} 2e9 4e9
+} -returnCodes error -match glob -result {*no point of the sweep lies outside*}
+
+test rows-outside-garbled {a garbled frequency is refused} -body {
+    fit::rows_outside {1e9 abc 5e9} 2e9 4e9
+} -returnCodes error -match glob -result {*'abc' is no frequency*}
+
+test rows-within-known {1.5 to 6 GHz of the sweep, both ends held} -body {
+    fit::rows_within [sweep] 1.5e9 6e9
+} -result {2 3 4 5 6 7 8 9 10 11}
+
+test rows-within-short {a grid that misses the upper end is refused} -body {
+    fit::rows_within {1.5e9 3e9 5.75e9 6.25e9} 1.5e9 6e9
+} -returnCodes error -match glob -result {*with a point at each end*}
+
+test rows-within-late {a grid that starts inside the band is refused} -body {
+    fit::rows_within {1.75e9 3e9 6e9} 1.5e9 6e9
+} -returnCodes error -match glob -result {*with a point at each end*}
+
+test rows-within-garbled {a garbled frequency is refused} -body {
+    fit::rows_within {1.5e9 3e9 6e9x} 1.5e9 6e9
+} -returnCodes error -match glob -result {*no frequency*}
+
+test grid-same {two runs on one grid give its length} -body {
+    fit::same_grid [sweep] [sweep]
+} -result 16
+
+test grid-shifted {a point 1 kHz off is refused, in either run} -body {
+    set shifted [lreplace [sweep] 5 5 3.000001e9]
+    list [catch {fit::same_grid [sweep] $shifted} one] [catch {fit::same_grid $shifted [sweep]} two] \
+        [string match {*grids differ*} $one] [string match {*grids differ*} $two]
+} -result {1 1 1 1}
+
+test grid-lengths {a run with a point fewer is refused} -body {
+    fit::same_grid [sweep] [lrange [sweep] 0 end-1]
+} -returnCodes error -match glob -result {*16 and 15 frequencies*}
+
+test grid-garbled {a garbled frequency is refused} -body {
+    fit::same_grid {1.5e9 6e9} {1.5e9 six}
+} -returnCodes error -match glob -result {*grids differ*}
 
 # WORST GAP
 

@@ -1,7 +1,8 @@
 # The model's command bench. At the corner that the sign-off gives, it simulates the blocks
 # that the model's parameters come from (the input buffer in the whole circuit, the bias with
 # the drawn core, the PPF's devices and the collector resistor), fits the parameters, runs the
-# compiled model, and compares its gain at 3 GHz with that of the whole IP as transistors.
+# compiled model, and compares its gain at 3 GHz and over 1.5 to 6 GHz with that of the
+# whole IP as transistors.
 # usage (from the project's root, as the sign-off runs it): tclsh benches/model/bench.tcl
 # It reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP, works in
 # SIGNOFF_DIR, prints 'name = value' lines and exits non-zero when a simulation or fit fails.
@@ -111,15 +112,20 @@ foreach key [lsort [dict keys $ppf {[rc][1-4]_[wl]}]] {
 close $handle
 
 simulate devices {devices_op.dat devices_ac.dat}
-simulate buffer {buffer_op.dat buffer_ac.dat buffer_inject.dat buffer_bias.dat buffer_dc_up.dat buffer_dc_down.dat}
+simulate buffer {buffer_op.dat buffer_rest.dat buffer_ac.dat buffer_inject.dat buffer_bias.dat buffer_dc_up.dat buffer_dc_down.dat}
 simulate core {core_op.dat core_ac.dat core_zout.dat}
 simulate reference {reference_op.dat reference_ac.dat}
 
 # FIT
-# Every parameter of model/wakquad.va, from the tables above. f0 is the frequency at which
-# the model row is judged; the pair's pole is fitted over the whole sweep.
-set f0 3e9
-set omega [expr {2.0 * acos(-1.0) * $f0}]
+# Every parameter that moves with frequency is read at the band's two ends and at no point
+# between, because the rows judge the model's gain at 3 GHz and across the band. Each is
+# fitted to both ends together where it drifts over the band, so that neither end is left to
+# extrapolation.
+set fit_frequencies {1.5e9 6e9}
+set omegas {}
+foreach f $fit_frequencies {
+    lappend omegas [expr {2.0 * acos(-1.0) * $f}]
+}
 # each output's mixer load in core.sp, and the LO port's resistance in buffer.sp
 set load 150e-15
 set port 100.0
@@ -144,6 +150,13 @@ proc diff {table plus minus row} {
     }
     return $phasor
 }
+# One complex column at one row
+proc phasor {table name row} {
+    if {[catch {list [lindex [wak::column $table $name] $row] [lindex [wak::column $table $name.im] $row]} result]} {
+        fail $result
+    }
+    return $result
+}
 # A fit's error ends the run
 proc fitted {script} {
     if {[catch {uplevel 1 $script} result]} {
@@ -151,56 +164,80 @@ proc fitted {script} {
     }
     return $result
 }
+# The rows of a table at the fit's frequencies
+proc fit_rows {table} {
+    global fit_frequencies
+    set rows {}
+    foreach f $fit_frequencies {
+        lappend rows [fitted {fit::row_at [wak::column $table frequency] $f}]
+    }
+    return $rows
+}
 
 set params [dict create]
 
 # PPF devices at the corner
 set op [table devices_op.dat]
 set ac [table devices_ac.dat]
+set rows [fit_rows $ac]
 for {set k 1} {$k <= 4} {incr k} {
     dict set params r$k [expr {1.0 / [value $op r${k}_a]}]
-    dict set params c$k [expr {abs([value $ac vc$k#branch.im]) / $omega}]
+    set admittances {}
+    foreach row $rows {
+        lassign [phasor $ac vc$k#branch $row] re im
+        lappend admittances [list [expr {-$re}] [expr {-$im}]]
+    }
+    dict set params c$k [fitted {fit::capacitance $admittances $omegas}]
 }
 foreach k {1 2 3} {
     dict set params cn$k [dict get $ppf cn$k]
 }
 dict set params c_in [dict get $ppf cn0]
 
-# Input: termination, its taps and the LO pins' capacitance
+# Input: termination from the run far below the band, then its taps and the LO pins'
+# capacitance at the band's ends
 set op [table buffer_op.dat]
-set ac [table buffer_ac.dat]
-set frequencies [wak::column $ac frequency]
-set row [fitted {fit::row_at $frequencies $f0}]
+set rest [table buffer_rest.dat]
 set vcc [value $op vcc_v]
-set lo [diff $ac lop lon 0]
-set current [fitted {fit::cdiv [fit::csub [diff $ac lop_s lon_s 0] $lo] [list $port 0.0]}]
+set lo [diff $rest lop lon 0]
+set current [fitted {fit::cdiv [fit::csub [diff $rest lop_s lon_s 0] $lo] [list $port 0.0]}]
 set r_term [expr {[lindex [fitted {fit::cdiv $lo $current}] 0] / 4.0}]
-set lo [diff $ac lop lon $row]
-set current [fitted {fit::cdiv [fit::csub [diff $ac lop_s lon_s $row] $lo] [list $port 0.0]}]
-set impedance [fitted {fit::cdiv $lo $current}]
-set tap [fitted {fit::cdiv [diff $ac xdut.xbuffer.tapp xdut.xbuffer.tapn $row] $lo}]
-# t = 1 / (2 + j omega c_tap r_term)
-set c_tap [expr {[lindex [fitted {fit::cdiv {1.0 0.0} $tap}] 1] / ($omega * $r_term)}]
-if {$c_tap < 0} {
-    fail "the tap leads the LO pins ($c_tap F), which a capacitance at the pair's bases cannot do"
+
+set ac [table buffer_ac.dat]
+set rows [fit_rows $ac]
+set impedances {}
+set taps {}
+foreach row $rows {
+    set lo [diff $ac lop lon $row]
+    set current [fitted {fit::cdiv [fit::csub [diff $ac lop_s lon_s $row] $lo] [list $port 0.0]}]
+    lappend impedances [fitted {fit::cdiv $lo $current}]
+    # 1 / t = 2 + j omega c_tap r_term for the tap's share t of the LO pins' voltage
+    set tap [fitted {fit::cdiv [diff $ac xdut.xbuffer.tapp xdut.xbuffer.tapn $row] $lo}]
+    lappend taps [fitted {fit::cdiv [fit::cdiv {1.0 0.0} $tap] [list $r_term 0.0]}]
 }
-set leg [fit::cadd [list $r_term 0.0] [fit::cdiv [list $r_term 0.0] [list 1.0 [expr {$omega * $c_tap * $r_term}]]]]
-set pin [fitted {fit::csub [fit::cdiv {2.0 0.0} $impedance] [fit::cdiv {1.0 0.0} $leg]}]
-set c_lo [lindex [fitted {fit::shunt_cg $pin $omega}] 0]
+set c_tap [fitted {fit::capacitance $taps $omegas}]
+set pins {}
+foreach impedance $impedances omega $omegas {
+    set leg [fit::cadd [list $r_term 0.0] [fit::cdiv [list $r_term 0.0] [list 1.0 [expr {$omega * $c_tap * $r_term}]]]]
+    lappend pins [fitted {fit::csub [fit::cdiv {2.0 0.0} $impedance] [fit::cdiv {1.0 0.0} $leg]}]
+}
 dict set params r_term $r_term
 dict set params c_tap $c_tap
-dict set params c_lo $c_lo
+dict set params c_lo [fitted {fit::capacitance $pins $omegas}]
 dict set params v_bias [expr {$vcc - [value $op vb_pair_v]}]
 
-# Pair: its swing from the operating point, its one pole over the sweep, and the shape of
-# its law from the DC sweep, scaled to the small-signal gain
+# Pair: its swing from the operating point, its one pole over the sweep with 2 to 4 GHz
+# left out, and the shape of its law from the DC sweep, scaled to the small-signal gain
 set swing [expr {$vcc - ([value $op colp_v] + [value $op coln_v]) / 2.0}]
+set frequencies [wak::column $ac frequency]
+set sweep {}
 set magnitudes {}
-for {set index 0} {$index < [llength $frequencies]} {incr index} {
+foreach index [fitted {fit::rows_outside $frequencies 2e9 4e9}] {
     set ratio [fitted {fit::cdiv [diff $ac xdut.xbuffer.colp xdut.xbuffer.coln $index] [diff $ac xdut.xbuffer.tapp xdut.xbuffer.tapn $index]}]
+    lappend sweep [lindex $frequencies $index]
     lappend magnitudes [fit::cmag $ratio]
 }
-lassign [fitted {fit::pole $frequencies $magnitudes}] gain pole
+lassign [fitted {fit::pole $sweep $magnitudes}] gain pole
 set inputs {}
 set steerings {}
 foreach name {buffer_dc_down.dat buffer_dc_up.dat} {
@@ -231,45 +268,61 @@ proc load_current {table row} {
     set p [diff $table v.xdut.vload_p#branch v.xdut.vload_n#branch $row]
     list [expr {[lindex $p 0] / 2.0}] [expr {[lindex $p 1] / 2.0}]
 }
-lassign [fitted {fit::thevenin [diff $ac xdut.ppf_inp xdut.ppf_inn $row] [load_current $ac $row] \
-        [diff $inject xdut.ppf_inp xdut.ppf_inn $row] [load_current $inject $row] 1.0}] open output
-set side [fitted {fit::without_parallel [fit::cdiv $output {2.0 0.0}] $r_pbias}]
-lassign [fitted {fit::series_rc $side $omega}] r_pre c_pre
-set collector [diff $ac xdut.xbuffer.colp xdut.xbuffer.coln $row]
-set a_pre [fit::cmag [fitted {fit::cmul [fit::cdiv $open $collector] [fit::cdiv [fit::cadd [list $r_pbias 0.0] $side] [list $r_pbias 0.0]]}]]
+set sides {}
+set gains {}
+foreach row $rows inject_row [fit_rows $inject] {
+    lassign [fitted {fit::thevenin [diff $ac xdut.ppf_inp xdut.ppf_inn $row] [load_current $ac $row] \
+            [diff $inject xdut.ppf_inp xdut.ppf_inn $inject_row] [load_current $inject $inject_row] 1.0}] open output
+    set side [fitted {fit::without_parallel [fit::cdiv $output {2.0 0.0}] $r_pbias}]
+    set collector [diff $ac xdut.xbuffer.colp xdut.xbuffer.coln $row]
+    lappend sides $side
+    lappend gains [fit::cmag [fitted {fit::cmul [fit::cdiv $open $collector] [fit::cdiv [fit::cadd [list $r_pbias 0.0] $side] [list $r_pbias 0.0]]}]]
+}
+lassign [fitted {fit::series_rc $sides $omegas}] r_pre c_pre
 dict set params r_pbias $r_pbias
 dict set params r_pre $r_pre
 dict set params c_pre $c_pre
-dict set params a_pre $a_pre
+dict set params a_pre [fitted {fit::mean $gains}]
 
 # Drivers: the load on each PPF output from the current that its last stage delivers,
 # each follower's output impedance with the mixer load taken off, and its gain
 set op [table core_op.dat]
 set ac [table core_ac.dat]
 set zout [table core_zout.dat]
-set row [fitted {fit::row_at [wak::column $ac frequency] $f0}]
-set output_node [list [lindex [wak::column $ac xdut.xcore.ppf_ip] $row] [lindex [wak::column $ac xdut.xcore.ppf_ip.im] $row]]
-set stage3 [list [lindex [wak::column $ac xdut.xcore.xppf_ip3] $row] [lindex [wak::column $ac xdut.xcore.xppf_ip3.im] $row]]
-set lagging [list [lindex [wak::column $ac xdut.xcore.xppf_qp3] $row] [lindex [wak::column $ac xdut.xcore.xppf_qp3.im] $row]]
-set delivered [fit::cadd [fit::cdiv [fit::csub $stage3 $output_node] [list [dict get $params r4] 0.0]] \
-        [fit::cmul [list 0.0 [expr {$omega * [dict get $params c4]}]] [fit::csub $lagging $output_node]]]
-set emitter [list [lindex [wak::column $ac ip] $row] [lindex [wak::column $ac ip.im] $row]]
-lassign [fitted {fit::bootstrapped [fit::cdiv $delivered $output_node] [fit::cdiv $emitter $output_node] $omega}] c_out c_pi
-set measured [fitted {fit::cdiv [diff $zout ip in $row] {2.0 0.0}}]
-set follower [fitted {fit::cdiv {1.0 0.0} [fit::csub [fit::cdiv {1.0 0.0} $measured] [list 0.0 [expr {$omega * $load}]]]}]
-set r_drv [lindex $follower 0]
+set admittances {}
+set emitter_ratios {}
+foreach row [fit_rows $ac] omega $omegas {
+    set output_node [phasor $ac xdut.xcore.ppf_ip $row]
+    set stage3 [phasor $ac xdut.xcore.xppf_ip3 $row]
+    set lagging [phasor $ac xdut.xcore.xppf_qp3 $row]
+    set delivered [fit::cadd [fit::cdiv [fit::csub $stage3 $output_node] [list [dict get $params r4] 0.0]] \
+            [fit::cmul [list 0.0 [expr {$omega * [dict get $params c4]}]] [fit::csub $lagging $output_node]]]
+    lappend admittances [fitted {fit::cdiv $delivered $output_node}]
+    lappend emitter_ratios [fitted {fit::cdiv [phasor $ac ip $row] $output_node}]
+}
+lassign [fitted {fit::bootstrapped $admittances $emitter_ratios $omegas}] c_out c_pi
+set resistances {}
+foreach row [fit_rows $zout] omega $omegas {
+    set measured [fitted {fit::cdiv [diff $zout ip in $row] {2.0 0.0}}]
+    set follower [fitted {fit::cdiv {1.0 0.0} [fit::csub [fit::cdiv {1.0 0.0} $measured] [list 0.0 [expr {$omega * $load}]]]}]
+    lappend resistances [lindex $follower 0]
+}
+set r_drv [fitted {fit::mean $resistances}]
 if {$r_drv <= 0} {
-    fail "the drivers' output impedance $follower ohm has no positive resistance"
+    fail "the drivers' output resistance of $r_drv ohm is not positive"
 }
 # the output node sums a_drv v_b / r_drv and the current through c_pi into 1 / r_drv and
 # the mixer's load with c_pi
-set loaded [fitted {fit::cdiv [diff $ac ip in $row] [diff $ac xdut.xcore.ppf_ip xdut.xcore.ppf_in $row]}]
-set node [list [expr {1.0 / $r_drv}] [expr {$omega * ($load + $c_pi)}]]
-set a_drv [expr {$r_drv * [fit::cmag [fit::csub [fit::cmul $loaded $node] [list 0.0 [expr {$omega * $c_pi}]]]]}]
+set drives {}
+foreach row [fit_rows $ac] omega $omegas {
+    set loaded [fitted {fit::cdiv [diff $ac ip in $row] [diff $ac xdut.xcore.ppf_ip xdut.xcore.ppf_in $row]}]
+    set node [list [expr {1.0 / $r_drv}] [expr {$omega * ($load + $c_pi)}]]
+    lappend drives [expr {$r_drv * [fit::cmag [fit::csub [fit::cmul $loaded $node] [list 0.0 [expr {$omega * $c_pi}]]]]}]
+}
 dict set params c_out $c_out
 dict set params c_pi $c_pi
 dict set params r_drv $r_drv
-dict set params a_drv $a_drv
+dict set params a_drv [fitted {fit::mean $drives}]
 dict set params v_pdrop [expr {[value $op vcc_v] - [value $op ppf_dc_v]}]
 dict set params v_odrop [expr {[value $op vcc_v] - [value $op out_dc_v]}]
 
@@ -305,28 +358,31 @@ close $handle
 simulate model_ac {model_op.dat model_ac.dat}
 
 # FIGURES
+# Gains over the LO source's available 0.5 V, each differential output, at 3 GHz and over
+# the band, where the two runs must share their grid
 set reference [table reference_ac.dat]
 set model [table model_ac.dat]
 set frequencies [wak::column $reference frequency]
-set row [fitted {fit::row_at $frequencies $f0}]
-set transistors {}
-set modelled {}
-foreach {plus minus} {ip in qp qn} {
-    lappend transistors [wak::db [expr {[fit::cmag [diff $reference $plus $minus $row]] / 0.5}]]
-    lappend modelled [wak::db [expr {[fit::cmag [diff $model $plus $minus $row]] / 0.5}]]
-}
-set gains {}
-for {set index 0} {$index < [llength $frequencies]} {incr index} {
-    set f [lindex $frequencies $index]
-    if {$f < 1.5e9 - 1 || $f > 6e9 + 1} {
-        continue
-    }
+fitted {fit::same_grid $frequencies [wak::column $model frequency]}
+proc gain_db {table row} {
+    set gains {}
     foreach {plus minus} {ip in qp qn} {
-        lappend gains [wak::db [expr {[fit::cmag [diff $model $plus $minus $index]] / 0.5}]]
+        lappend gains [wak::db [expr {[fit::cmag [diff $table $plus $minus $row]] / 0.5}]]
     }
+    return $gains
+}
+set row [fitted {fit::row_at $frequencies 3e9}]
+set transistors [gain_db $reference $row]
+set modelled [gain_db $model $row]
+set band_transistors {}
+set band_modelled {}
+foreach index [fitted {fit::rows_within $frequencies 1.5e9 6e9}] {
+    lappend band_transistors {*}[gain_db $reference $index]
+    lappend band_modelled {*}[gain_db $model $index]
 }
 wak::report gain_error_db [fitted {fit::worst_gap $modelled $transistors}]
+wak::report gain_band_error_db [fitted {fit::worst_gap $band_modelled $band_transistors}]
 wak::report transistor_gain_3g_db [lindex $transistors 0]
 wak::report model_gain_3g_db [lindex $modelled 0]
-wak::report gain_min_db [wak::least $gains]
+wak::report gain_min_db [wak::least $band_modelled]
 wak::report idd_ma [expr {1e3 * [value [table model_op.dat] idd_a]}]

@@ -54,16 +54,36 @@ let coln_v = v(xdut.xbuffer.coln)
 let vb_pair_v = v(xdut.vb_pair)
 wrdata buffer_op.dat vcc_v colp_v coln_v vb_pair_v supply_a bias_a
 
-* FROM THE LO PORT
-ac lin 16 0.5g 8g
+* THE TERMINATION, far below the band, where it is a plain resistance
+ac lin 1 10k 10k
+wrdata buffer_rest.dat v(lop_s) v(lon_s) v(lop) v(lon)
+
+* FROM THE LO PORT: the pair's pole over both sweeps, the rest at 1.5 and 6 GHz. Nothing
+* between the band's ends is simulated, and the second sweep is appended to the first.
+ac lin 3 0.5g 1.5g
 wrdata buffer_ac.dat v(lop_s) v(lon_s) v(lop) v(lon) v(xdut.xbuffer.tapp) v(xdut.xbuffer.tapn) v(xdut.xbuffer.colp) v(xdut.xbuffer.coln) v(xdut.ppf_inp) v(xdut.ppf_inn) i(v.xdut.vload_p) i(v.xdut.vload_n)
+set appendwrite
+unset wr_vecnames
+ac lin 5 6g 8g
+wrdata buffer_ac.dat v(lop_s) v(lon_s) v(lop) v(lon) v(xdut.xbuffer.tapp) v(xdut.xbuffer.tapn) v(xdut.xbuffer.colp) v(xdut.xbuffer.coln) v(xdut.ppf_inp) v(xdut.ppf_inn) i(v.xdut.vload_p) i(v.xdut.vload_n)
+unset appendwrite
+set wr_vecnames
 
 * INTO THE BUFFER'S OUTPUTS, LO PORT AT REST: with the first run, the buffer's Thevenin
 * source at its outputs
 alter vlo ac = 0
 alter @i.xdut.iload[acmag] = 1
-ac lin 16 0.5g 8g
+* ngspice 45 gives a single point for ac lin 2, so each end of the band is a run of its own
+* and the second is appended to the first one's table.
+ac lin 1 1.5g 1.5g
 wrdata buffer_inject.dat v(xdut.ppf_inp) v(xdut.ppf_inn) i(v.xdut.vload_p) i(v.xdut.vload_n)
+set appendwrite
+unset wr_vecnames
+ac lin 1 6g 6g
+wrdata buffer_inject.dat v(xdut.ppf_inp) v(xdut.ppf_inn) i(v.xdut.vload_p) i(v.xdut.vload_n)
+unset appendwrite
+set wr_vecnames
+
 * far below the coupling capacitors' corner, where the bias resistors are seen
 ac lin 1 10k 10k
 wrdata buffer_bias.dat v(xdut.ppf_inp) v(xdut.ppf_inn) i(v.xdut.vload_p) i(v.xdut.vload_n)

@@ -55,15 +55,29 @@ let ppf_dc_v = v(xdut.xcore.ppf_ip)
 let out_dc_v = v(ip)
 wrdata core_op.dat vcc_v ppf_dc_v out_dc_v core_a bias_a
 
-* FROM THE PPF INPUT
-ac lin 16 0.5g 8g
+* FROM THE PPF INPUT, at each end of the band
+* ngspice 45 gives a single point for ac lin 2, so each end of the band is a run of its own
+* and the second is appended to the first one's table.
+ac lin 1 1.5g 1.5g
 wrdata core_ac.dat v(inp) v(inn) v(xdut.xcore.xppf_ip3) v(xdut.xcore.xppf_qp3) v(xdut.xcore.ppf_ip) v(xdut.xcore.ppf_in) v(xdut.xcore.ppf_qp) v(xdut.xcore.ppf_qn) v(ip) v(in) v(qp) v(qn)
+set appendwrite
+unset wr_vecnames
+ac lin 1 6g 6g
+wrdata core_ac.dat v(inp) v(inn) v(xdut.xcore.xppf_ip3) v(xdut.xcore.xppf_qp3) v(xdut.xcore.ppf_ip) v(xdut.xcore.ppf_in) v(xdut.xcore.ppf_qp) v(xdut.xcore.ppf_qn) v(ip) v(in) v(qp) v(qn)
+unset appendwrite
+set wr_vecnames
 
 * INTO THE I OUTPUTS, INPUT AT REST
 alter vsig_p ac = 0
 alter vsig_n ac = 0
 alter iout ac = 1
-ac lin 16 0.5g 8g
+ac lin 1 1.5g 1.5g
 wrdata core_zout.dat v(ip) v(in)
+set appendwrite
+unset wr_vecnames
+ac lin 1 6g 6g
+wrdata core_zout.dat v(ip) v(in)
+unset appendwrite
+set wr_vecnames
 .endc
 .end

@@ -37,7 +37,15 @@ let r2_a = -i(vr2)
 let r3_a = -i(vr3)
 let r4_a = -i(vr4)
 wrdata devices_op.dat rc_a r1_a r2_a r3_a r4_a
-ac lin 1 3g 3g
+* ngspice 45 gives a single point for ac lin 2, so each end of the band is a run of its own
+* and the second is appended to the first one's table.
+ac lin 1 1.5g 1.5g
 wrdata devices_ac.dat i(vc1) i(vc2) i(vc3) i(vc4)
+set appendwrite
+unset wr_vecnames
+ac lin 1 6g 6g
+wrdata devices_ac.dat i(vc1) i(vc2) i(vc3) i(vc4)
+unset appendwrite
+set wr_vecnames
 .endc
 .end

@@ -16,7 +16,7 @@ set wr_vecnames
 op
 let idd_a = -i(vcc)
 wrdata model_op.dat idd_a
-ac lin 16 0.5g 8g
+ac lin 19 1.5g 6g
 wrdata model_ac.dat v(ip) v(in) v(qp) v(qn) v(lop) v(lon)
 .endc
 .end

@@ -21,7 +21,7 @@ save v(ip) v(in) v(qp) v(qn) v(lop) v(lon) i(vcc)
 op
 let idd_a = -i(vcc)
 wrdata reference_op.dat idd_a
-ac lin 16 0.5g 8g
+ac lin 19 1.5g 6g
 wrdata reference_ac.dat v(ip) v(in) v(qp) v(qn) v(lop) v(lon)
 .endc
 .end
