@@ -10,7 +10,7 @@ if {[llength $argv] < 3} {
 }
 set corners [lassign $argv fits outdir]
 file mkdir $outdir
-set figures {gain_error_db transistor_gain_3g_db model_gain_3g_db gain_min_db idd_ma}
+set figures {gain_error_db gain_band_error_db transistor_gain_3g_db model_gain_3g_db gain_min_db idd_ma}
 set failed {}
 set printed [dict create]
 set cards [dict create]

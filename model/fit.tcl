@@ -447,7 +447,8 @@ proc fit::capacitance {admittances omegas} {
 # the base by the complex ratio gain. From the admittance at the base at several
 # frequencies, each with its gain and omega: {c_out c_pi}. The conductance omega Im(gain)
 # c_pi sets c_pi, and the susceptance omega (c_out + (1 - Re(gain)) c_pi) then sets c_out,
-# each by least squares; the susceptance alone would hardly tell the two apart.
+# because the susceptance alone would hardly tell the two apart. Each is a least squares in
+# siemens, so the frequency at which the follower loads its base most weighs most.
 proc fit::bootstrapped {admittances gains omegas} {
     if {[llength $admittances] != [llength $omegas] || [llength $gains] != [llength $omegas] || ![llength $omegas]} {
         error "fit: a follower's input needs one admittance and one gain at each frequency"
