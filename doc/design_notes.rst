@@ -525,8 +525,9 @@ Model
 The model (``model/wakquad.va``) is fitted at each corner by the model bench from three block
 runs: the input buffer in the whole circuit with two ammeters between it and the core, the
 bias and the drawn core driven at the PPF input, and one of each PPF device and the collector
-resistor alone. Its gain at 3 GHz lies within 0.02 dB of the transistors' at every corner
-(``signoff sim signoff/wakquad.toml model`` at the five corners, commit d42e9a6).
+resistor alone. Every parameter that moves with frequency is read from those runs at 1.5 and
+6 GHz, the band's ends, and the rest at DC. Its gain lies within 0.05 dB of the transistors'
+at 3 GHz and within 0.11 dB over 1.5 to 6 GHz at every corner (table below).
 
 * The buffer's first block run held only the bias and the buffer. Its operating point fell
   back to ngspice's transient op at tt and ff_cold and failed outright from the zero guess,
@@ -570,6 +571,66 @@ resistor alone. Its gain at 3 GHz lies within 0.02 dB of the transistors' at eve
   obeys d = n V_T ln(1 + i / I_sink) + (r - n V_T / I_sink) i, with the pair's fitted n V_T and
   each sink's current from the block runs, and the model's P1dB at 6 GHz is 0.32 to 0.43 dB
   above the transistors' (``make sweep-compare`` at commit 18c9d88).
+* Eight parameters were fitted at 3 GHz, the frequency at which the row ``model_gain`` compares
+  the model with the transistors, so the row came close to restating the fit. The block runs
+  now hold no point between the band's ends. The PPF's devices, the buffer's Thevenin source
+  and the core are run at 1.5 and 6 GHz alone, the termination at 10 kHz, and the pair's pole
+  is fitted over 0.5 to 1.5 GHz and 6 to 8 GHz. A band with 3 GHz left out would not do,
+  because the transistors' 2.5 and 3.5 GHz points give the 3 GHz gain within 0.005 dB.
+* Several parameters drift across the band, so each is fitted to both ends together. At tt
+  c_pi reads 9.85 fF at 1.5 GHz and 7.39 fF at 6 GHz, r_drv 60.3 and 66.0 ohm, and the
+  pre-EF's series capacitance 6.11 and 8.43 pF, because the followers' output impedance rises
+  with frequency faster than an RC. The capacitances are least squares on the susceptance,
+  r_pre and c_pre on the source impedance in ohms, and c_pi on the follower's conductance,
+  which leans to 6 GHz where that conductance loads the PPF most. a_pre, r_drv and a_drv are
+  the mean of the two ends. At tt this gives c_pi 7.41 fF, r_drv 63.1 ohm and c_pre 6.21 pF
+  (8.14 fF, 62.2 ohm and 6.53 pF from the 3 GHz fit).
+* From 1.5 to 6 GHz the model's gain falls 0.02 to 0.16 dB more than the transistors' at
+  every corner, the most at ss_hot, and the 3 GHz fit tilted the same way (0.08 dB at tt).
+  c_pre is the strongest lever on that tilt. Set to its 6 GHz value alone, it raised the
+  model's gain at tt by 0.16 dB at 1.5 GHz and 0.06 dB at 6 GHz (the tt card of an
+  uncommitted fit edited by hand and run through ``model_ac.sp``, not kept).
+* ngspice 45 gives a single point for ``ac lin 2`` (``ac lin 2 1.5g 6g`` gave 1.5 GHz alone).
+  Each end is now a one-point run, and the second is appended to the first one's table with
+  ``appendwrite`` set and ``wr_vecnames`` unset.
+
+The row ``model_gain_band`` holds the largest distance of the model's gain from the
+transistors' over 1.5 to 6 GHz, at each differential output on a 0.25 GHz grid, to 0.5 dB at
+every corner. The bench fails when the model's run and the transistors' run differ in their
+grid. The figures below come from ``signoff sim signoff/wakquad.toml model`` at the five
+corners, commit 3a5d9f9.
+
+.. list-table:: Model against the transistors, model bench at commit 3a5d9f9
+   :header-rows: 1
+
+   * - corner
+     - gain error at 3 GHz (dB)
+     - largest gain error, 1.5 to 6 GHz (dB)
+     - least model gain, 1.5 to 6 GHz (dB)
+   * - tt
+     - 0.012
+     - 0.049
+     - -2.41
+   * - ss_cold
+     - 0.012
+     - 0.024
+     - -2.10
+   * - ss_hot
+     - 0.046
+     - 0.103
+     - -3.32
+   * - ff_cold
+     - 0.033
+     - 0.047
+     - -1.74
+   * - ff_hot
+     - 0.018
+     - 0.070
+     - -2.77
+
+The largest band error is at 1.5 GHz and ss_hot, with the model 0.10 dB high. With the planted
+fault ``model_rc_halved`` the model's least gain at ss_hot is -8.66 dB, so ``model_gain_min``
+still fails on it (the patched tree at commit 3a5d9f9).
 
 Additive noise at 3 GHz
 -----------------------
