@@ -526,8 +526,8 @@ The model (``model/wakquad.va``) is fitted at each corner by the model bench fro
 runs: the input buffer in the whole circuit with two ammeters between it and the core, the
 bias and the drawn core driven at the PPF input, and one of each PPF device and the collector
 resistor alone. Every parameter that moves with frequency is read from those runs at 1.5 and
-6 GHz, the band's ends, and the rest at DC. Its gain lies within 0.05 dB of the transistors'
-at 3 GHz and within 0.11 dB over 1.5 to 6 GHz at every corner (table below).
+6 GHz, the band's ends, and the rest at DC or at 10 kHz. Its gain lies within 0.05 dB of the
+transistors' at 3 GHz and within 0.11 dB over 1.5 to 6 GHz at every corner (table below).
 
 * The buffer's first block run held only the bias and the buffer. Its operating point fell
   back to ngspice's transient op at tt and ff_cold and failed outright from the zero guess,
