@@ -42,9 +42,9 @@ proc clone {} {
         "row,where,value,unit,netlist\ngain,tt,-2.3,dB,schematic\ngain,ss_hot,-3.26,dB,schematic\nmodel_gain,tt,0.004,dB,schematic\n"
     foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
         write [file join $top build signoff wakquad spec drive $corner post.log] \
-            "idd_ma = 26.0\nzero_crossing_delay_1g5_deg = 92.0\nzero_crossing_delay_3g_deg = 88.5\nzero_crossing_delay_6g_deg = 90.5\npp_imbalance_max_db = 0.2\nimbalance_1g5_db = 0.01\nphase_error_1g5_deg = 0.6\nimbalance_3g_db = 0.01\nphase_error_3g_deg = -0.4\nimbalance_6g_db = 0.01\nphase_error_6g_deg = 0.6\n"
+            "idd_ma = 26.0\nzero_crossing_delay_1g5_deg = 92.0\nzero_crossing_delay_3g_deg = 88.5\nzero_crossing_delay_6g_deg = 90.5\npp_imbalance_max_db = 0.2\nimbalance_1g5_db = 0.01\nphase_error_1g5_deg = 0.6\nimbalance_3g_db = 0.01\nphase_error_3g_deg = -0.4\nimbalance_6g_db = 0.01\nphase_error_6g_deg = 0.6\nvce_min_v = 0.412\n"
         write [file join $top build signoff wakquad spec sparam $corner post.log] "gain_min_db = -2.4\nimage_rejection_min_db = 45.0\n"
-        write [file join $top build signoff wakquad spec model $corner command.log] "transistor_gain_3g_db = -1.1\nmodel_gain_3g_db = -1.1\n"
+        write [file join $top build signoff wakquad spec model $corner command.log] "transistor_gain_3g_db = -1.1\nmodel_gain_3g_db = -1.1\ngain_band_error_db = 0.1\n"
     }
     return $top
 }

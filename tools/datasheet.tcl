@@ -152,6 +152,8 @@ set table {
     "zero-crossing delay, 0 dBm at 3 GHz (deg)" drive zero_crossing_delay_3g_deg %.2f
     "zero-crossing delay, 0 dBm at 6 GHz (deg)" drive zero_crossing_delay_6g_deg %.2f
     "peak-to-peak imbalance at 0 dBm, largest (dB)" drive pp_imbalance_max_db %.2f
+    "least HBT Vce, DC and 0 dBm cycle (V)" drive vce_min_v %.3f
+    "model gain against the transistors, largest gap over 1.5 to 6 GHz (dB)" model gain_band_error_db %.3f
 }
 foreach {label bench name format} $table {
     lappend lines "   * - $label"
