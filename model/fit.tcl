@@ -196,6 +196,46 @@ proc fit::collector_load {path} {
     return $a
 }
 
+# PPF input coupling and bias
+proc fit::ppf_input_devices {path} {
+    set lines [split [subckt_text $path input_buffer] \n]
+    set result [dict create]
+    foreach {key kind from name} {
+        coupling cap_cmim {} "PPF coupling capacitor"
+        pbias rppd vcc "PPF bias resistor"
+    } {
+        set sizes {}
+        foreach port {outp outn} {
+            set found {}
+            foreach line $lines {
+                set words [regexp -all -inline {\S+} [string tolower $line]]
+                set nets [lrange $words 1 2]
+                if {![string match x* [lindex $words 0]] || $kind ni $words || $port ni $nets
+                        || ($from ne "" && $from ni $nets)} {
+                    continue
+                }
+                set instance [lindex [regexp -all -inline {\S+} $line] 0]
+                if {[catch {size $words} size]} {
+                    error "fit: the input buffer's $name $instance has a garbled size ([string range $size 5 end])"
+                }
+                lappend found $size
+            }
+            set place [expr {$from eq "" ? "on" : "from [string toupper $from] to"}]
+            if {[llength $found] != 1} {
+                error "fit: the input buffer has [llength $found] ${name}s ($kind) $place [string toupper $port], not 1"
+            }
+            lappend sizes [lindex $found 0]
+        }
+        lassign $sizes p n
+        if {abs([lindex $p 0] - [lindex $n 0]) > 1e-12 || abs([lindex $p 1] - [lindex $n 1]) > 1e-12} {
+            error "fit: the input buffer's two ${name}s differ ([join $p x] and [join $n x] m)"
+        }
+        dict set result ${key}_w [lindex $p 0]
+        dict set result ${key}_l [lindex $p 1]
+    }
+    return $result
+}
+
 # The project's nodeset (benches/nodeset.inc) at one supply and temperature, as lines of
 # constants, so that a block deck that lacks some of its nodes can still use it
 proc fit::constant_nodeset {path vdd temp} {

@@ -354,6 +354,47 @@ test collector-unequal {two collector resistors of different sizes are refused} 
     fit::collector_load [file join $scratch unequal.spice]
 } -returnCodes error -match glob -result {*collector resistors differ*}
 
+test ppf-input-known {the PPF input's coupling capacitors and bias resistors are read, the pre-EFs' left alone} -body {
+    set fixture [fit::ppf_input_devices [file join $cases model_cells.spice]]
+    list [near [dict get $fixture coupling_w] 63.2e-6 1e-9] [near [dict get $fixture coupling_l] 63.2e-6 1e-9] \
+        [near [dict get $fixture pbias_w] 1e-6 1e-9] [near [dict get $fixture pbias_l] 19.1e-6 1e-9]
+} -result {1 1 1 1}
+
+test ppf-input-missing-resistor {a buffer without its bias resistor on OUTN is refused} -body {
+    set text [fit::subckt_text [file join $cases model_cells.spice] input_buffer]
+    regsub {XRPN [^\n]*\n} $text {} text
+    write [file join $scratch nobias.spice] $text\n
+    fit::ppf_input_devices [file join $scratch nobias.spice]
+} -returnCodes error -result {fit: the input buffer has 0 PPF bias resistors (rppd) from VCC to OUTN, not 1}
+
+test ppf-input-missing-capacitor {a buffer without its coupling capacitor on OUTP is refused} -body {
+    set text [fit::subckt_text [file join $cases model_cells.spice] input_buffer]
+    regsub {XCPP [^\n]*\n} $text {} text
+    write [file join $scratch nocoupling.spice] $text\n
+    fit::ppf_input_devices [file join $scratch nocoupling.spice]
+} -returnCodes error -result {fit: the input buffer has 0 PPF coupling capacitors (cap_cmim) on OUTP, not 1}
+
+test ppf-input-garbled {a garbled size is refused, with the device named} -body {
+    set text [fit::subckt_text [file join $cases model_cells.spice] input_buffer]
+    regsub {(XCPP OUTP efp cap_cmim w=)63.2u} $text {\163.2q} text
+    write [file join $scratch garbled.spice] $text\n
+    fit::ppf_input_devices [file join $scratch garbled.spice]
+} -returnCodes error -result {fit: the input buffer's PPF coupling capacitor XCPP has a garbled size ('63.2q' is not a number)}
+
+test ppf-input-no-length {a device line without its length is refused, with the device named} -body {
+    set text [fit::subckt_text [file join $cases model_cells.spice] input_buffer]
+    regsub {(XRPP VCC OUTP VSS rppd w=1u) l=19.1u} $text {\1} text
+    write [file join $scratch nolength.spice] $text\n
+    fit::ppf_input_devices [file join $scratch nolength.spice]
+} -returnCodes error -match glob -result {*PPF bias resistor XRPP has a garbled size*}
+
+test ppf-input-unequal {two coupling capacitors of different sizes are refused} -body {
+    set text [fit::subckt_text [file join $cases model_cells.spice] input_buffer]
+    regsub {(XCPP OUTP efp cap_cmim w=)63.2u} $text {\160u} text
+    write [file join $scratch uneven_coupling.spice] $text\n
+    fit::ppf_input_devices [file join $scratch uneven_coupling.spice]
+} -returnCodes error -match glob -result {*two PPF coupling capacitors differ*}
+
 # NODESET
 
 test nodeset-corners {the nodeset is evaluated at the corners that span it} -body {
@@ -405,6 +446,21 @@ test bench-no-core {the bench exits non-zero when the cells' netlist lacks the c
             SIGNOFF_NETLIST=[file join $folder cells.spice] SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt \
             [info nameofexecutable] [file join $root benches model bench.tcl]} message]
     list $status [string match {*no subcircuit 'quad_core'*} $message]
+} -result {1 1}
+
+test bench-no-fixture {the bench exits non-zero, naming the device, when the buffer lacks a PPF bias resistor} -body {
+    set folder [file join $scratch run]
+    file mkdir $folder
+    set handle [open [file join $cases model_cells.spice]]
+    set text [read $handle]
+    close $handle
+    regsub {XRPP [^\n]*\n} $text {} text
+    write [file join $folder cells.spice] $text
+    write [file join $folder header.spice] "* none\n"
+    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_HEADER=[file join $folder header.spice] \
+            SIGNOFF_NETLIST=[file join $folder cells.spice] SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt \
+            [info nameofexecutable] [file join $root benches model bench.tcl]} message]
+    list $status [string match {*0 PPF bias resistors (rppd) from VCC to OUTP*} $message]
 } -result {1 1}
 
 cleanupTests

@@ -33,6 +33,9 @@ if {[catch {fit::ppf_from_netlist $::env(SIGNOFF_NETLIST)} ppf]} {
 if {[catch {fit::collector_load $::env(SIGNOFF_NETLIST)} collector]} {
     fail $collector
 }
+if {[catch {fit::ppf_input_devices $::env(SIGNOFF_NETLIST)} fixture]} {
+    fail $fixture
+}
 set osdi [file join $root build wakquad.osdi]
 if {![file exists $osdi] || [file mtime $osdi] < [file mtime [file join $root model wakquad.va]]} {
     fail "build/wakquad.osdi is missing or older than model/wakquad.va; run make model"
@@ -108,6 +111,9 @@ puts $handle "* Device sizes read from the cells' netlist by benches/model/bench
 puts $handle [format ".param rc_w=%.6g rc_l=%.6g" {*}$collector]
 foreach key [lsort [dict keys $ppf {[rc][1-4]_[wl]}]] {
     puts $handle [format ".param %s=%.6g" $key [dict get $ppf $key]]
+}
+foreach key [lsort [dict keys $fixture]] {
+    puts $handle [format ".param %s=%.6g" $key [dict get $fixture $key]]
 }
 close $handle
 

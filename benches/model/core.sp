@@ -5,6 +5,7 @@ Wakquad model fit, block run: the bias and the drawn core, driven at the PPF inp
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $RUN/nodeset.inc
+.include $RUN/devices.inc
 .options reltol=1e-4 method=gear rshunt=1e10 gmin=1e-11
 
 * The core as the top level wires it, with the bias on a supply of its own
@@ -26,10 +27,10 @@ Vsig_p sigp 0 dc 0 ac 0.5
 Vsig_n sign 0 dc 0 ac -0.5
 Rsig_p sigp cplp 10
 Rsig_n sign cpln 10
-Csig_p cplp inp 6p
-Csig_n cpln inn 6p
-XRBP vcc inp 0 rppd w=1u l=19.1u b=0
-XRBN vcc inn 0 rppd w=1u l=19.1u b=0
+XCPP inp cplp cap_cmim w={coupling_w} l={coupling_l}
+XCPN inn cpln cap_cmim w={coupling_w} l={coupling_l}
+XRPP vcc inp 0 rppd w={pbias_w} l={pbias_l} b=0
+XRPN vcc inn 0 rppd w={pbias_w} l={pbias_l} b=0
 
 * MIXER GATES, as every bench loads the outputs
 Cip ip 0 150f

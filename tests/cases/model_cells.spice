@@ -46,4 +46,11 @@ C6 INN VSS 10f
 XRCP VCC colp VSS rppd w=7.15u l=3.58u b=0
 XRCN VCC coln VSS rppd w=7.15u
 + l=3.58u b=0
+XCCP basep colp cap_cmim w=36.5u l=36.5u
+XRBP VCC basep VSS rppd w=1u l=17.4u b=0
+XCPP OUTP efp cap_cmim w=63.2u l=63.2u
+XCPN OUTN efn cap_cmim
++ w=63.2u l=63.2u
+XRPP VCC OUTP VSS rppd w=1u l=19.1u b=0
+XRPN VCC OUTN VSS rppd w=1u l=19.1u b=0
 .ends
