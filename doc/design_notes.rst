@@ -601,6 +601,16 @@ transistors' at 3 GHz and within 0.11 dB over 1.5 to 6 GHz at every corner (tabl
 * ngspice 45 gives a single point for ``ac lin 2`` (``ac lin 2 1.5g 6g`` gave 1.5 GHz alone).
   Each end is now a one-point run, and the second is appended to the first one's table with
   ``appendwrite`` set and ``wr_vecnames`` unset.
+* The core's run is driven through the buffer's own PPF input coupling and bias, a cap_cmim
+  and an rppd on each side. Their sizes were typed into the deck, which went stale whenever the
+  buffer changed. The bench now reads them from the cells' netlist with the other device sizes,
+  and it stops with the device's name when one is missing or its size cannot be read. Because
+  the fit reads only node voltages in that run, its figures did not move. At tt and ss_hot every
+  printed figure of the model bench stayed the same (commit 8146459 against 7ba714b), except the
+  gain error at 3 GHz at ss_hot (0.045536 to 0.045537 dB). In the fitted cards v_pdrop rose by
+  0.8 uV at tt and 0.9 uV at ss_hot, and r_drv at ss_hot fell from 81.9073 to 81.9071 ohm.
+  That shift is the ``rshunt`` of 1e10 ohm on the cap_cmim's internal node, whose 0.17 nA flows
+  through the 5 kohm bias resistor.
 
 The row ``model_gain_band`` holds the largest distance of the model's gain from the
 transistors' over 1.5 to 6 GHz, at each differential output on a 0.25 GHz grid, to 0.5 dB at
