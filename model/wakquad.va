@@ -1,13 +1,7 @@
-// Every parameter is fitted at the corner being judged from block runs of the transistors
-// (benches/model/bench.tcl); the defaults are round design values and stand for no corner.
-// Continuous-time only, because OpenVAF gives wrong results for cross, timer, transition,
-// idtmod and absdelay.
 `include "constants.vams"
 `include "disciplines.vams"
 
-// One RC-CR stage of the polyphase filter. Each output takes its R from the same phase
-// and its C from the phase that lags it by 90 degrees (ip from qp, qp from in, in from qn,
-// qn from ip), and each output node carries cn to VSS.
+// One RC-CR stage
 `define STAGE(ip0, qp0, in0, qn0, ip1, qp1, in1, qn1, r, c, cn) \
     I(ip0, ip1) <+ V(ip0, ip1) / (r); \
     I(qp0, qp1) <+ V(qp0, qp1) / (r); \
@@ -22,8 +16,10 @@
     I(in1, VSS) <+ (cn) * ddt(V(in1, VSS)); \
     I(qn1, VSS) <+ (cn) * ddt(V(qn1, VSS));
 
-// One emitter follower with its sink's current limit: the load current from VCC into out
-// for the drive d of its Thevenin source, with i = sink (exp(V(w)) - 1)
+// Emitter follower with sink limit
+// The load current is i = sink (exp(V(w)) - 1), and the state w solves
+// d = n V_T ln(1 + i / sink) + (r - n V_T / sink) i for the drive d. The emitter then sinks
+// no more than its own sink's current, and in small signal i is d / r.
 `define FOLLOWER(w, out, d, r, sink) \
     I(w) <+ nvt * V(w) + ((r) - nvt / (sink)) * (sink) * (limexp(V(w)) - 1) - (d); \
     I(VCC, out) <+ (sink) * (limexp(V(w)) - 1);
@@ -31,43 +27,38 @@
 module wakquad(LOP, LON, IP, IN, QP, QN, VCC, VSS);
     inout LOP, LON, IP, IN, QP, QN, VCC, VSS;
     electrical LOP, LON, IP, IN, QP, QN, VCC, VSS;
-    electrical tapp, tapn, centre;   // termination taps (the pair's bases) and centre tap
-    electrical u;                    // state of the pair: x = tanh(V(u))
-    electrical colp, coln;           // pair collectors; colp is in phase with LOP
+    electrical tapp, tapn, centre;   // termination taps and centre tap
+    electrical u;                    // pair state, x = tanh(V(u))
+    electrical colp, coln;           // collectors, colp in phase with LOP
     electrical efp, efn;             // pre-EF emitters
-    electrical inp, inn;             // PPF input, after the coupling capacitors
+    electrical inp, inn;             // PPF input
     electrical ip1, qp1, in1, qn1, ip2, qp2, in2, qn2, ip3, qp3, in3, qn3;
-    electrical pip, pqp, pin, pqn;   // PPF outputs, the driver bases
-    electrical wp, wn, wip, win, wqp, wqn;  // state of each follower
+    electrical pip, pqp, pin, pqn;   // PPF outputs, driver bases
+    electrical wp, wn, wip, win, wqp, wqn;  // follower states
 
     // INPUT
-    parameter real r_term = 25 from (0:inf);     // each of the four termination resistors, ohm
-    parameter real c_lo = 0 from [0:inf);        // each LO pin to VSS, F
-    parameter real c_tap = 0 from [0:inf);       // each tap to VSS (pair base), F
-    parameter real v_bias = 0.35;                // centre tap (VB_PAIR) below VCC, V
+    parameter real r_term = 25 from (0:inf);     // ohm, each of four
+    parameter real c_lo = 0 from [0:inf);        // F, each LO pin to VSS
+    parameter real c_tap = 0 from [0:inf);       // F, each tap to VSS
+    parameter real v_bias = 0.35;                // V, centre tap below VCC
 
-    // PAIR: the input across the taps is v = v_lin x + v_nl atanh(x), and the collectors
-    // carry i_q (1 - x) and i_q (1 + x) into r_c and c_c, one pole
-    parameter real i_q = 3m from (0:inf);        // each sink, A
-    parameter real r_c = 140 from (0:inf);       // each collector load, ohm
-    parameter real c_c = 0 from [0:inf);         // each collector to AC ground, F
-    parameter real v_lin = 0.19 from (0:inf);    // i_q R', R' = R_deg plus both emitter resistances, V
-    parameter real v_nl = 0.052 from (0:inf);    // 2 n V_T, V
+    // PAIR
+    parameter real i_q = 3m from (0:inf);        // A, each sink
+    parameter real r_c = 140 from (0:inf);       // ohm, each collector load
+    parameter real c_c = 0 from [0:inf);         // F, each collector to AC ground
+    parameter real v_lin = 0.19 from (0:inf);    // V, i_q R' with R' = R_deg and both emitters
+    parameter real v_nl = 0.052 from (0:inf);    // V, 2 n V_T
 
-    // PRE-EFS: a_pre times the collector swing behind r_pre, through c_pre into the PPF,
-    // whose input is held r_pbias from its DC level v_pdrop below VCC. An emitter can sink no
-    // more than its own sink's current i_pre: the load current i for a drive d obeys
-    // d = n V_T ln(1 + i / i_pre) + (r_pre - n V_T / i_pre) i, with the pair's n V_T (v_nl / 2),
-    // which is d / r_pre in small signal.
-    parameter real a_pre = 0.95 from (0:inf);
+    // PRE-EFS
+    parameter real a_pre = 0.95 from (0:inf);    // gain from the collector swing
     parameter real r_pre = 15 from (0:inf);      // ohm
-    parameter real i_pre = 6m from (0:inf);      // A
-    parameter real c_pre = 6p from (0:inf);      // F
-    parameter real r_pbias = 5k from (0:inf);    // ohm
-    parameter real v_pdrop = 0.03;               // V
-    parameter real c_in = 0 from [0:inf);        // each PPF input to VSS, wiring, F
+    parameter real i_pre = 6m from (0:inf);      // A, each sink
+    parameter real c_pre = 6p from (0:inf);      // F, series into the PPF
+    parameter real r_pbias = 5k from (0:inf);    // ohm, PPF input bias
+    parameter real v_pdrop = 0.03;               // V, PPF input's DC below VCC
+    parameter real c_in = 0 from [0:inf);        // F, each PPF input to VSS
 
-    // PPF: four RC-CR stages, I and Q inputs tied
+    // PPF
     parameter real r1 = 500 from (0:inf);
     parameter real r2 = 700 from (0:inf);
     parameter real r3 = 980 from (0:inf);
@@ -76,26 +67,22 @@ module wakquad(LOP, LON, IP, IN, QP, QN, VCC, VSS);
     parameter real c2 = 102f from (0:inf);
     parameter real c3 = 40f from (0:inf);
     parameter real c4 = 16f from (0:inf);
-    parameter real cn1 = 0 from [0:inf);         // each stage-1 node to VSS, wiring, F
+    parameter real cn1 = 0 from [0:inf);         // F, each stage-1 node to VSS
     parameter real cn2 = 0 from [0:inf);
     parameter real cn3 = 0 from [0:inf);
 
-    // DRIVERS: each PPF output carries c_out to VSS (wiring and the EF's base-collector
-    // capacitance) and c_pi to its own output (the EF's base-emitter capacitance, bootstrapped
-    // by the follower, whose lag gives the negative input conductance of a follower into a
-    // capacitance); each output is a_drv times its base swing behind r_drv, v_odrop below VCC
-    parameter real c_out = 5f from [0:inf);      // F
-    parameter real c_pi = 0 from [0:inf);        // F
+    // DRIVERS
+    parameter real c_out = 5f from [0:inf);      // F, each PPF output to VSS
+    parameter real c_pi = 0 from [0:inf);        // F, base to emitter, bootstrapped
     parameter real a_drv = 0.95 from (0:inf);
     parameter real r_drv = 30 from (0:inf);      // ohm
-    parameter real i_drv = 1.5m from (0:inf);    // A, each sink, limiting as i_pre does
-    parameter real v_odrop = 0.9;                // V
+    parameter real i_drv = 1.5m from (0:inf);    // A, each sink
+    parameter real v_odrop = 0.9;                // V, outputs' DC below VCC
 
     // SUPPLY
     parameter real i_dd = 25.5m from [0:inf);    // A, at rest
 
     real x, nvt;
-
 
     analog begin
         // INPUT
@@ -109,8 +96,10 @@ module wakquad(LOP, LON, IP, IN, QP, QN, VCC, VSS);
         I(tapp, VSS) <+ c_tap * ddt(V(tapp, VSS));
         I(tapn, VSS) <+ c_tap * ddt(V(tapn, VSS));
 
-        // PAIR: the current through u is zero only where the law holds, so the solver
-        // keeps V(u) = atanh(x); x = tanh(V(u)) stays within -1 and 1 at any drive
+        // PAIR
+        // The clip is the tanh of a state rather than an event, because OpenVAF compiles
+        // cross, timer, transition, idtmod and absdelay but gives wrong results. The current
+        // through u is zero only where the law holds, so x stays within -1 and 1 at any drive.
         x = tanh(V(u));
         nvt = v_nl / 2;
         I(u) <+ v_lin * x + v_nl * V(u) - V(tapp, tapn);
@@ -145,8 +134,9 @@ module wakquad(LOP, LON, IP, IN, QP, QN, VCC, VSS);
         `FOLLOWER(wqp, QP, a_drv * (V(pqp, VCC) + v_pdrop) - V(QP, VCC) - v_odrop, r_drv, i_drv)
         `FOLLOWER(wqn, QN, a_drv * (V(pqn, VCC) + v_pdrop) - V(QN, VCC) - v_odrop, r_drv, i_drv)
 
-        // SUPPLY: the pair's 2 i_q already flows from VCC through r_c, and the followers'
-        // signal currents from VCC into their loads
+        // SUPPLY
+        // The pair's 2 i_q already flows through r_c and the followers' currents into their
+        // loads, and both are taken off the rest current.
         I(VCC, VSS) <+ i_dd - 2 * i_q;
     end
 endmodule
