@@ -1,6 +1,3 @@
-# The fit of the model's parameters (model/wakquad.va) from block simulations of the
-# transistors. Each procedure takes the tables or text that a block run leaves and returns
-# numbers, or raises an error that says what is missing or out of shape.
 package provide fit 1.0
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure wak.tcl]
 
@@ -10,7 +7,7 @@ namespace eval fit {
 
 # NETLISTS
 
-# The text of one .subckt NAME ... .ends block of a netlist file, continuation lines joined
+# Subcircuit text, continuations joined
 proc fit::subckt_text {path name} {
     if {![file readable $path]} {
         error "fit: cannot read '$path'"
@@ -46,7 +43,7 @@ proc fit::subckt_text {path name} {
     error "fit: '$path' has no subcircuit '$name'"
 }
 
-# A SPICE number with its scale suffix, as a plain number
+# SPICE number with scale suffix
 proc fit::number {text} {
     set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
     set text [string tolower $text]
@@ -60,7 +57,7 @@ proc fit::number {text} {
     expr {$value * [dict get $scale $suffix]}
 }
 
-# The w and l of one device line, split into words: {w l}
+# Device width and length
 proc fit::size {words} {
     set w ""
     set l ""
@@ -74,9 +71,8 @@ proc fit::size {words} {
     list [number $w] [number $l]
 }
 
-# The stage of a PPF net: 0 for the input, 1 to 3 for the stage nodes and 4 for the
-# outputs, in the extracted core's names (inp, xppf_ip1, ppf_ip) or the schematic's
-# (inp, ip1, ip); -1 for any other net
+# PPF stage of a net
+# Nets are named as in the extracted core (xppf_ip1, ppf_ip) or in the schematic (ip1, ip).
 proc fit::stage {net} {
     set net [string tolower $net]
     if {$net in {inp inn}} {
@@ -91,10 +87,9 @@ proc fit::stage {net} {
     return -1
 }
 
-# The PPF of the core's netlist: for each stage 1 to 4 the w and l of its rppd and of its
-# cap_cmim, and the extracted capacitance on the nets of each stage 0 to 4 (the mean of
-# its nets, F). The drawn core is flat, with its PPF devices in quad_core; the schematic
-# keeps them in the subcircuit ppf, whose wire loads the schematic does not have.
+# PPF sizes and wire loads
+# The drawn core is flat, but the schematic keeps the PPF in the subcircuit ppf and has no
+# wire loads there.
 proc fit::ppf_from_netlist {path} {
     set core [subckt_text $path quad_core]
     set devices {}
@@ -171,8 +166,7 @@ proc fit::ppf_from_netlist {path} {
     return $result
 }
 
-# The w and l of the pair's collector resistors, the rppd from VCC to colp and to coln in
-# the input buffer, which must be alike: {w l}
+# Pair's collector resistors
 proc fit::collector_load {path} {
     set found {}
     foreach line [split [subckt_text $path input_buffer] \n] {
@@ -236,8 +230,9 @@ proc fit::ppf_input_devices {path} {
     return $result
 }
 
-# The project's nodeset (benches/nodeset.inc) at one supply and temperature, as lines of
-# constants, so that a block deck that lacks some of its nodes can still use it
+# Nodeset at one corner
+# The nodeset is written out as constants, because ngspice refuses an expression for a node
+# that the deck lacks.
 proc fit::constant_nodeset {path vdd temp} {
     if {![file readable $path]} {
         error "fit: cannot read '$path'"
@@ -276,7 +271,7 @@ proc fit::constant_nodeset {path vdd temp} {
     return $lines
 }
 
-# COMPLEX NUMBERS, as {re im}
+# COMPLEX NUMBERS AS {re im}
 
 proc fit::cadd {a b} {
     list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
@@ -300,7 +295,7 @@ proc fit::cmag {a} {
     expr {hypot([lindex $a 0], [lindex $a 1])}
 }
 
-# The row of a table's frequency column that holds f, within 1 Hz
+# Row at a frequency
 proc fit::row_at {frequencies f} {
     set index 0
     foreach value $frequencies {
@@ -313,9 +308,8 @@ proc fit::row_at {frequencies f} {
 }
 
 # ONE POLE
-# |H(f)| = gain / sqrt(1 + (f / pole)^2) fitted to magnitudes at several frequencies, as the
-# straight line 1 / |H|^2 = 1 / gain^2 + f^2 / (gain pole)^2 by least squares. Returns
-# {gain pole}.
+# |H(f)| = gain / sqrt(1 + (f / pole)^2) is fitted as the straight line
+# 1 / |H|^2 = 1 / gain^2 + f^2 / (gain pole)^2.
 proc fit::pole {frequencies magnitudes} {
     if {[llength $frequencies] != [llength $magnitudes] || [llength $frequencies] < 3} {
         error "fit: a pole needs three or more frequencies, each with a magnitude"
@@ -361,11 +355,10 @@ proc fit::atanh {x} {
     expr {0.5 * log((1.0 + $x) / (1.0 - $x))}
 }
 
-# v = v_lin x + v_nl atanh(x) by least squares over the points with |x| below 0.9, where x is
-# the pair's current steering (-1 to 1). The sweep must reach |x| of 0.95 on both sides, so
-# that the clip is seen, and stay within 1.05, so that the rest current is its limit (fully
-# steered, the sinks carry 2 % more at ff_cold, as their Vce moves).
-# Returns {v_lin v_nl}.
+# v = v_lin x + v_nl atanh(x) for the steering x
+# The law is fitted below |x| of 0.9. The sweep must pass 0.95 on both sides to show the clip
+# and stay within 1.05, because fully steered sinks carry 2 % more at ff_cold as their Vce
+# moves.
 proc fit::law {inputs steerings} {
     if {[llength $inputs] != [llength $steerings]} {
         error "fit: the law needs one steering for each input"
@@ -422,21 +415,19 @@ proc fit::law {inputs steerings} {
 }
 
 # THEVENIN SOURCE
-# From two runs at one frequency: the port's voltage v1 and load current i1 with the
-# source driving, and v2 and i2 with the source at rest and inject amperes pushed into the
-# port. Returns {open-circuit voltage, output impedance}, each complex.
+# The first run drives the source, and the second pushes inject amperes into the port with
+# the source at rest.
 proc fit::thevenin {v1 i1 v2 i2 inject} {
     set impedance [cdiv $v2 [csub [list $inject 0.0] $i2]]
     list [cadd $v1 [cmul $impedance $i1]] $impedance
 }
 
-# An impedance without a parallel resistance r
+# Impedance without a parallel resistance
 proc fit::without_parallel {impedance r} {
     cdiv {1.0 0.0} [csub [cdiv {1.0 0.0} $impedance] [list [expr {1.0 / $r}] 0.0]]
 }
 
-# A resistance and a capacitance in series, from the impedance at several frequencies, each
-# {re im} at its omega, by least squares in ohms: {r c}
+# Series RC by least squares
 proc fit::series_rc {impedances omegas} {
     if {[llength $impedances] != [llength $omegas] || ![llength $omegas]} {
         error "fit: a series RC needs one impedance at each frequency"
@@ -464,8 +455,7 @@ proc fit::series_rc {impedances omegas} {
     list [expr {$resistance / [llength $impedances]}] [expr {1.0 / $elastance}]
 }
 
-# A capacitance to ground from the admittance at several frequencies, each {re im} at its
-# omega, by least squares on the susceptance (F)
+# Shunt capacitance by least squares
 proc fit::capacitance {admittances omegas} {
     if {[llength $admittances] != [llength $omegas] || ![llength $omegas]} {
         error "fit: a capacitance needs one admittance at each frequency"
@@ -487,12 +477,11 @@ proc fit::capacitance {admittances omegas} {
     return $farad
 }
 
-# A follower's input: c_out to ground and c_pi from its base to its emitter, which follows
-# the base by the complex ratio gain. From the admittance at the base at several
-# frequencies, each with its gain and omega: {c_out c_pi}. The conductance omega Im(gain)
-# c_pi sets c_pi, and the susceptance omega (c_out + (1 - Re(gain)) c_pi) then sets c_out,
-# because the susceptance alone would hardly tell the two apart. Each is a least squares in
-# siemens, so the frequency at which the follower loads its base most weighs most.
+# Bootstrapped follower input
+# c_pi is taken from the conductance omega Im(gain) c_pi, and c_out from the susceptance
+# omega (c_out + (1 - Re(gain)) c_pi) that remains, because the susceptance alone hardly
+# tells the two apart. Both are least squares in siemens and lean to the end of the band
+# where the follower loads its base most.
 proc fit::bootstrapped {admittances gains omegas} {
     if {[llength $admittances] != [llength $omegas] || [llength $gains] != [llength $omegas] || ![llength $omegas]} {
         error "fit: a follower's input needs one admittance and one gain at each frequency"
@@ -532,7 +521,7 @@ proc fit::bootstrapped {admittances gains omegas} {
     list $c_out $c_pi
 }
 
-# The mean of a list of numbers, the least-squares constant through them
+# Mean of a list
 proc fit::mean {values} {
     if {![llength $values]} {
         error "fit: no values to take the mean of"
@@ -549,7 +538,7 @@ proc fit::mean {values} {
 
 # ROWS OF A SWEEP
 
-# The rows whose frequency lies outside low to high
+# Rows outside a span
 proc fit::rows_outside {frequencies low high} {
     set rows {}
     set index 0
@@ -568,7 +557,7 @@ proc fit::rows_outside {frequencies low high} {
     return $rows
 }
 
-# The rows from low to high, which must both be points of the grid (within 1 Hz)
+# Rows over a span
 proc fit::rows_within {frequencies low high} {
     set rows {}
     set index 0
@@ -588,8 +577,7 @@ proc fit::rows_within {frequencies low high} {
     return $rows
 }
 
-# Two runs' frequency columns must hold the same points (within 1 Hz) for their gains to be
-# compared row by row
+# Two runs on one grid
 proc fit::same_grid {these those} {
     if {[llength $these] != [llength $those] || ![llength $these]} {
         error "fit: the runs have [llength $these] and [llength $those] frequencies"
@@ -603,8 +591,6 @@ proc fit::same_grid {these those} {
 }
 
 # WORST GAP
-# The largest magnitude of the differences between two lists taken pairwise, as the model's
-# gain minus the transistors' at I and at Q
 proc fit::worst_gap {these those} {
     if {[llength $these] != [llength $those] || ![llength $these]} {
         error "fit: the gap needs two lists of one length"
