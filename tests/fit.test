@@ -437,6 +437,20 @@ test bench-outside {the bench run outside the sign-off exits non-zero} -body {
     list $status [string match {*SIGNOFF_DIR is not set*} $message]
 } -result {1 1}
 
+test bench-arguments {the bench refuses arguments} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root benches model bench.tcl] tt} message]
+    list $status [string match {*takes no arguments*} $message]
+} -result {1 1}
+
+test bench-garbled-supply {the bench refuses a supply that is no number} -body {
+    set folder [file join $scratch run]
+    file mkdir $folder
+    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_HEADER=[file join $folder header.spice] \
+            SIGNOFF_NETLIST=[file join $folder cells.spice] SIGNOFF_VDD=1.8V SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt \
+            [info nameofexecutable] [file join $root benches model bench.tcl]} message]
+    list $status [string match {*SIGNOFF_VDD is '1.8V', not a number*} $message]
+} -result {1 1}
+
 test bench-no-core {the bench exits non-zero when the cells' netlist lacks the core} -body {
     set folder [file join $scratch run]
     file mkdir $folder

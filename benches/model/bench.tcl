@@ -1,12 +1,3 @@
-# The model's command bench. At the corner that the sign-off gives, it simulates the blocks
-# that the model's parameters come from (the input buffer in the whole circuit, the bias with
-# the drawn core, the PPF's devices and the collector resistor), fits the parameters, runs the
-# compiled model, and compares its gain at 3 GHz and over 1.5 to 6 GHz with that of the
-# whole IP as transistors.
-# usage (from the project's root, as the sign-off runs it): tclsh benches/model/bench.tcl
-# It reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP, works in
-# SIGNOFF_DIR, prints 'name = value' lines and exits non-zero when a simulation or fit fails.
-
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root measure wak.tcl]
 source [file join $root model fit.tcl]
@@ -17,16 +8,25 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
+# USAGE CHECKS
+if {$argc} {
+    fail "the bench takes no arguments; the sign-off runs it as tclsh benches/model/bench.tcl"
+}
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set; the sign-off runs this bench"
+    }
+}
+foreach name {SIGNOFF_VDD SIGNOFF_TEMP} {
+    if {![string is double -strict $::env($name)]} {
+        fail "$name is '$::env($name)', not a number"
     }
 }
 set run [file normalize $::env(SIGNOFF_DIR)]
 set vdd $::env(SIGNOFF_VDD)
 set temp $::env(SIGNOFF_TEMP)
 
-# The cells' netlist first: the sizes that the device run needs
+# DEVICE SIZES
 if {[catch {fit::ppf_from_netlist $::env(SIGNOFF_NETLIST)} ppf]} {
     fail $ppf
 }
@@ -42,7 +42,6 @@ if {![file exists $osdi] || [file mtime $osdi] < [file mtime [file join $root mo
 }
 
 # RUN FOLDER
-# One thread for each ngspice run; the kit's devices and the model are compiled models.
 set handle [open [file join $run .spiceinit] w]
 puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue"
 foreach path [lsort [glob [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]] {
@@ -59,8 +58,7 @@ puts $handle "* benches/nodeset.inc evaluated at $vdd V and $temp C by benches/m
 puts $handle [join $lines \n]
 close $handle
 
-# The whole IP's fixture is the benches' own, with the top level's wiring alone, because
-# the cells come from the sign-off's netlist
+# Only the top level's wiring is copied, because the cells come from the sign-off's netlist.
 if {[catch {fit::subckt_text [file join $root circuits wakquad.sp] wakquad} wiring]} {
     fail $wiring
 }
@@ -71,8 +69,9 @@ if {[catch {extracted::retarget $root $run [file join $run wakquad_top.sp]} mess
     fail $message
 }
 
-# Runs benches/model/NAME.sp in the run folder; fails on an error, on a missing table or
-# when the operating point came from the transient fallback
+# One block run
+# A run whose operating point came from the transient fallback fails too, because that
+# fallback can settle a self-biased circuit in a wrong state.
 proc simulate {name tables} {
     global root run
     set handle [open [file join $root benches model $name.sp]]
@@ -123,19 +122,18 @@ simulate core {core_op.dat core_ac.dat core_zout.dat}
 simulate reference {reference_op.dat reference_ac.dat}
 
 # FIT
-# Every parameter that moves with frequency is read at the band's two ends and at no point
-# between, because the rows judge the model's gain at 3 GHz and across the band. Each is
-# fitted to both ends together where it drifts over the band, so that neither end is left to
-# extrapolation.
+# Parameters that move with frequency are read at the band's two ends alone, because the rows
+# judge the model's gain at 3 GHz and across the band. Each is fitted to both ends together,
+# so that neither end is extrapolated.
 set fit_frequencies {1.5e9 6e9}
 set omegas {}
 foreach f $fit_frequencies {
     lappend omegas [expr {2.0 * acos(-1.0) * $f}]
 }
-# each output's mixer load in core.sp, and the LO port's resistance in buffer.sp
-set load 150e-15
-set port 100.0
+set load 150e-15 ;# F, mixer load per output in core.sp
+set port 100.0 ;# ohm, LO port in buffer.sp
 
+# Readers that end the run on an error
 proc table {name} {
     global run
     if {[catch {wak::read_table [file join $run $name]} table]} {
@@ -149,28 +147,25 @@ proc value {table name} {
     }
     return $number
 }
-# A differential phasor at one row
 proc diff {table plus minus row} {
     if {[catch {wak::difference $table $plus $minus $row} phasor]} {
         fail $phasor
     }
     return $phasor
 }
-# One complex column at one row
 proc phasor {table name row} {
     if {[catch {list [lindex [wak::column $table $name] $row] [lindex [wak::column $table $name.im] $row]} result]} {
         fail $result
     }
     return $result
 }
-# A fit's error ends the run
 proc fitted {script} {
     if {[catch {uplevel 1 $script} result]} {
         fail $result
     }
     return $result
 }
-# The rows of a table at the fit's frequencies
+# Rows at the fit's frequencies
 proc fit_rows {table} {
     global fit_frequencies
     set rows {}
@@ -200,8 +195,7 @@ foreach k {1 2 3} {
 }
 dict set params c_in [dict get $ppf cn0]
 
-# Input: termination from the run far below the band, then its taps and the LO pins'
-# capacitance at the band's ends
+# Input termination and taps
 set op [table buffer_op.dat]
 set rest [table buffer_rest.dat]
 set vcc [value $op vcc_v]
@@ -232,8 +226,7 @@ dict set params c_tap $c_tap
 dict set params c_lo [fitted {fit::capacitance $pins $omegas}]
 dict set params v_bias [expr {$vcc - [value $op vb_pair_v]}]
 
-# Pair: its swing from the operating point, its one pole over the sweep with 2 to 4 GHz
-# left out, and the shape of its law from the DC sweep, scaled to the small-signal gain
+# Pair swing, pole and law
 set swing [expr {$vcc - ([value $op colp_v] + [value $op coln_v]) / 2.0}]
 set frequencies [wak::column $ac frequency]
 set sweep {}
@@ -263,13 +256,13 @@ dict set params c_c [expr {1.0 / (2.0 * acos(-1.0) * $pole * $r_c)}]
 dict set params v_lin [expr {$v_lin * $scale}]
 dict set params v_nl [expr {$v_nl * $scale}]
 
-# Pre-EFs: the buffer's Thevenin source at the PPF input, per side
+# Pre-EF Thevenin source
 set inject [table buffer_inject.dat]
 set bias [table buffer_bias.dat]
 set r_pbias [expr {[lindex [fitted {fit::cdiv [diff $bias xdut.ppf_inp xdut.ppf_inn 0] \
         [fit::csub {1.0 0.0} [diff $bias v.xdut.vload_p#branch v.xdut.vload_n#branch 0]]}] 0] / 2.0}]
-# i(vload_p) is the current into the core at INP; with a differential load it is the
-# difference of the two halves' currents over two
+# The load current is half the difference of the two ammeters' currents, because the
+# load is differential.
 proc load_current {table row} {
     set p [diff $table v.xdut.vload_p#branch v.xdut.vload_n#branch $row]
     list [expr {[lindex $p 0] / 2.0}] [expr {[lindex $p 1] / 2.0}]
@@ -290,8 +283,7 @@ dict set params r_pre $r_pre
 dict set params c_pre $c_pre
 dict set params a_pre [fitted {fit::mean $gains}]
 
-# Drivers: the load on each PPF output from the current that its last stage delivers,
-# each follower's output impedance with the mixer load taken off, and its gain
+# Driver input, output and gain
 set op [table core_op.dat]
 set ac [table core_ac.dat]
 set zout [table core_zout.dat]
@@ -317,8 +309,7 @@ set r_drv [fitted {fit::mean $resistances}]
 if {$r_drv <= 0} {
     fail "the drivers' output resistance of $r_drv ohm is not positive"
 }
-# the output node sums a_drv v_b / r_drv and the current through c_pi into 1 / r_drv and
-# the mixer's load with c_pi
+# a_drv v_b / r_drv + s c_pi v_b = v_o (1 / r_drv + s (load + c_pi)) at the output
 set drives {}
 foreach row [fit_rows $ac] omega $omegas {
     set loaded [fitted {fit::cdiv [diff $ac ip in $row] [diff $ac xdut.xcore.ppf_ip xdut.xcore.ppf_in $row]}]
@@ -332,9 +323,9 @@ dict set params a_drv [fitted {fit::mean $drives}]
 dict set params v_pdrop [expr {[value $op vcc_v] - [value $op ppf_dc_v]}]
 dict set params v_odrop [expr {[value $op vcc_v] - [value $op out_dc_v]}]
 
-# Supply: the bias on its own supply, and the buffer and the core on theirs, at rest in the
-# buffer's run, which holds all three. The four drivers take the core's supply current, and
-# the two pre-EFs what is left of the buffer's once the pair's is taken off.
+# Supply currents at rest
+# The buffer's run holds the core on the buffer's supply. The pre-EFs take what is left of
+# that current once the core and the pair are taken off.
 set buffer_op [table buffer_op.dat]
 set core_current [value $op core_a]
 dict set params i_dd [expr {[value $buffer_op supply_a] + [value $buffer_op bias_a]}]
@@ -364,8 +355,7 @@ close $handle
 simulate model_ac {model_op.dat model_ac.dat}
 
 # FIGURES
-# Gains over the LO source's available 0.5 V, each differential output, at 3 GHz and over
-# the band, where the two runs must share their grid
+# Gain over the available 0.5 V
 set reference [table reference_ac.dat]
 set model [table model_ac.dat]
 set frequencies [wak::column $reference frequency]
