@@ -1,16 +1,14 @@
 Wakquad model fit, block run: the input buffer, with the bias and the drawn core around it
-* The fit's command (benches/model/bench.tcl) puts in the corner's header, the cells'
-* netlist, the project's root and the run's folder in place of the names below; the
-* run's nodeset is the project's, evaluated at the corner.
+* The bench replaces the names that begin with $ before the run, so ngspice cannot read
+* this deck as it stands.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $RUN/nodeset.inc
 .options reltol=1e-4 method=gear rshunt=1e10 gmin=1e-11
 
-* The buffer as the top level wires it, with the top level's estimated wire loads, so that
-* the nodeset's names hold. Alone, with no core on VMIR and its outputs, its operating point
-* does not converge at ff_cold, so the core stays on as its load, through two ammeters.
-* The bias has a supply of its own, so that its current is known.
+* Buffer as the top level wires it
+* The core stays on as the buffer's load, through two ammeters, because the buffer alone
+* does not converge at ff_cold.
 .subckt fit_buffer LOP LON IP IN QP QN VCC VCCB VSS
 xbias VCCB VSS vmir vb_pair bias
 xbuffer LOP LON ppf_inp ppf_inn VCC VSS vmir vb_pair input_buffer
@@ -24,15 +22,18 @@ xwire_mir vmir VSS cparasitic c=30f
 xwire_vb vb_pair VSS cparasitic c=10f
 .ends fit_buffer
 
+* Bias on its own supply
 Vcc vcc 0 {vdd}
 Vccb vccb 0 {vdd}
 Xdut lop lon ip in qp qn vcc vccb 0 fit_buffer
+
+* MIXER GATES
 Cip ip 0 150f
 Cin in 0 150f
 Cqp qp 0 150f
 Cqn qn 0 150f
 
-* Floating 100 ohm LO source
+* Floating 100 ohm LO port
 Vlo lop_s lon_s dc 0 ac 1
 Rlo_p lop_s lop 50
 Rlo_n lon_s lon 50
@@ -54,12 +55,12 @@ let coln_v = v(xdut.xbuffer.coln)
 let vb_pair_v = v(xdut.vb_pair)
 wrdata buffer_op.dat vcc_v colp_v coln_v vb_pair_v supply_a bias_a
 
-* THE TERMINATION, far below the band, where it is a plain resistance
+* TERMINATION AT 10 KHZ
 ac lin 1 10k 10k
 wrdata buffer_rest.dat v(lop_s) v(lon_s) v(lop) v(lon)
 
-* FROM THE LO PORT: the pair's pole over both sweeps, the rest at 1.5 and 6 GHz. Nothing
-* between the band's ends is simulated, and the second sweep is appended to the first.
+* FROM THE LO PORT
+* No point between the band's ends is simulated, because the rows judge the model there.
 ac lin 3 0.5g 1.5g
 wrdata buffer_ac.dat v(lop_s) v(lon_s) v(lop) v(lon) v(xdut.xbuffer.tapp) v(xdut.xbuffer.tapn) v(xdut.xbuffer.colp) v(xdut.xbuffer.coln) v(xdut.ppf_inp) v(xdut.ppf_inn) i(v.xdut.vload_p) i(v.xdut.vload_n)
 set appendwrite
@@ -69,12 +70,11 @@ wrdata buffer_ac.dat v(lop_s) v(lon_s) v(lop) v(lon) v(xdut.xbuffer.tapp) v(xdut
 unset appendwrite
 set wr_vecnames
 
-* INTO THE BUFFER'S OUTPUTS, LO PORT AT REST: with the first run, the buffer's Thevenin
-* source at its outputs
+* INTO THE BUFFER'S OUTPUTS
 alter vlo ac = 0
 alter @i.xdut.iload[acmag] = 1
-* ngspice 45 gives a single point for ac lin 2, so each end of the band is a run of its own
-* and the second is appended to the first one's table.
+* Each end of the band is a run of its own, because ngspice 45 gives a single point for
+* ac lin 2.
 ac lin 1 1.5g 1.5g
 wrdata buffer_inject.dat v(xdut.ppf_inp) v(xdut.ppf_inn) i(v.xdut.vload_p) i(v.xdut.vload_n)
 set appendwrite
@@ -84,12 +84,13 @@ wrdata buffer_inject.dat v(xdut.ppf_inp) v(xdut.ppf_inn) i(v.xdut.vload_p) i(v.x
 unset appendwrite
 set wr_vecnames
 
-* far below the coupling capacitors' corner, where the bias resistors are seen
+* PPF BIAS AT 10 KHZ
 ac lin 1 10k 10k
 wrdata buffer_bias.dat v(xdut.ppf_inp) v(xdut.ppf_inn) i(v.xdut.vload_p) i(v.xdut.vload_n)
 alter @i.xdut.iload[acmag] = 0
 
-* THE PAIR'S LAW: EMF of the LO source swept from rest far past the clip level, each way
+* PAIR LAW
+* Each half starts from rest, because a sweep from -2 V fails at its first point.
 dc vlo 0 2 0.05
 wrdata buffer_dc_up.dat v(xdut.xbuffer.tapp) v(xdut.xbuffer.tapn) v(xdut.xbuffer.colp) v(xdut.xbuffer.coln)
 dc vlo 0 -2 -0.05

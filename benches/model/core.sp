@@ -1,14 +1,13 @@
 Wakquad model fit, block run: the bias and the drawn core, driven at the PPF input
-* The fit's command (benches/model/bench.tcl) puts in the corner's header, the cells'
-* netlist, the project's root and the run's folder in place of the names below; the
-* run's nodeset is the project's, evaluated at the corner.
+* The bench replaces the names that begin with $ before the run, so ngspice cannot read
+* this deck as it stands.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $RUN/nodeset.inc
 .include $RUN/devices.inc
 .options reltol=1e-4 method=gear rshunt=1e10 gmin=1e-11
 
-* The core as the top level wires it, with the bias on a supply of its own
+* Core with its own bias supply
 .subckt fit_core INP INN IP IN QP QN VCC VCCB VSS
 xbias VCCB VSS vmir vb_pair bias
 xcore INP INN IP IN QP QN VCC VSS vmir quad_core
@@ -20,9 +19,8 @@ Vcc vcc 0 {vdd}
 Vccb vccb 0 {vdd}
 Xdut inp inn ip in qp qn vcc vccb 0 fit_core
 
-* The PPF input's DC comes through the buffer's bias resistors (its XRPP and XRPN), and
-* its signal from a low impedance; the fit reads only node voltages, so the source's own
-* impedance does not enter the figures.
+* Buffer's PPF input coupling and bias
+* The fit reads node voltages alone, so the 10 ohm source does not enter the figures.
 Vsig_p sigp 0 dc 0 ac 0.5
 Vsig_n sign 0 dc 0 ac -0.5
 Rsig_p sigp cplp 10
@@ -32,12 +30,12 @@ XCPN inn cpln cap_cmim w={coupling_w} l={coupling_l}
 XRPP vcc inp 0 rppd w={pbias_w} l={pbias_l} b=0
 XRPN vcc inn 0 rppd w={pbias_w} l={pbias_l} b=0
 
-* MIXER GATES, as every bench loads the outputs
+* MIXER GATES
 Cip ip 0 150f
 Cin in 0 150f
 Cqp qp 0 150f
 Cqn qn 0 150f
-* The output current source measures the drivers' output impedance
+* Drivers' output impedance
 Iout in ip dc 0 ac 0
 
 .control
@@ -56,9 +54,9 @@ let ppf_dc_v = v(xdut.xcore.ppf_ip)
 let out_dc_v = v(ip)
 wrdata core_op.dat vcc_v ppf_dc_v out_dc_v core_a bias_a
 
-* FROM THE PPF INPUT, at each end of the band
-* ngspice 45 gives a single point for ac lin 2, so each end of the band is a run of its own
-* and the second is appended to the first one's table.
+* FROM THE PPF INPUT
+* Each end of the band is a run of its own, because ngspice 45 gives a single point for
+* ac lin 2.
 ac lin 1 1.5g 1.5g
 wrdata core_ac.dat v(inp) v(inn) v(xdut.xcore.xppf_ip3) v(xdut.xcore.xppf_qp3) v(xdut.xcore.ppf_ip) v(xdut.xcore.ppf_in) v(xdut.xcore.ppf_qp) v(xdut.xcore.ppf_qn) v(ip) v(in) v(qp) v(qn)
 set appendwrite

@@ -1,12 +1,11 @@
 Wakquad model fit, block run: the pair's collector load and the PPF's devices
-* The fit's command (benches/model/bench.tcl) puts in the corner's header and the run's
-* folder in place of the names below. devices.inc holds the sizes that it read from the
-* cells' netlist: the pair's collector resistor (rc_w, rc_l) and one resistor and one
-* capacitor for each stage of the PPF (r1_w ... c4_l).
+* The bench replaces the names that begin with $ before the run, so ngspice cannot read
+* this deck as it stands.
 .include $SIGNOFF_HEADER
 .include $RUN/devices.inc
 .options reltol=1e-4
 
+* RESISTORS
 Vrc rc 0 dc 1
 XRC rc 0 0 rppd w={rc_w} l={rc_l} b=0
 Vr1 r1 0 dc 1
@@ -18,6 +17,7 @@ XR2 r2 0 0 rppd w={r2_w} l={r2_l} b=0
 XR3 r3 0 0 rppd w={r3_w} l={r3_l} b=0
 XR4 r4 0 0 rppd w={r4_w} l={r4_l} b=0
 
+* CAPACITORS
 Vc1 c1 0 dc 0 ac 1
 Vc2 c2 0 dc 0 ac 1
 Vc3 c3 0 dc 0 ac 1
@@ -37,8 +37,8 @@ let r2_a = -i(vr2)
 let r3_a = -i(vr3)
 let r4_a = -i(vr4)
 wrdata devices_op.dat rc_a r1_a r2_a r3_a r4_a
-* ngspice 45 gives a single point for ac lin 2, so each end of the band is a run of its own
-* and the second is appended to the first one's table.
+* Each end of the band is a run of its own, because ngspice 45 gives a single point for
+* ac lin 2.
 ac lin 1 1.5g 1.5g
 wrdata devices_ac.dat i(vc1) i(vc2) i(vc3) i(vc4)
 set appendwrite

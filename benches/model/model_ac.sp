@@ -1,11 +1,10 @@
 Wakquad model: small-signal gain from the LO port
-* The fit's command (benches/model/bench.tcl) puts in the run's folder and the project's
-* root below. model.inc holds the compiled model's card with the parameters fitted at the
-* corner.
+* The bench replaces the names that begin with $ before the run, so ngspice cannot read
+* this deck as it stands.
 .include $RUN/model.inc
 .include $ROOT/benches/model/model_dut.inc
 
-* Floating 100 ohm LO port with an EMF of 1 V, as in the transistors' run
+* Floating 100 ohm LO port, 1 V EMF
 Vlo lop_s lon_s dc 0 ac 1
 Rlo_p lop_s lop 50
 Rlo_n lon_s lon 50

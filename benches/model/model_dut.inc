@@ -1,6 +1,7 @@
-* The fitted model with the gates of a mixer switching quad on each output, as in dut.inc
 Vcc vcc 0 {vdd}
 Nwakquad lop lon ip in qp qn vcc 0 wakquad_fit
+
+* MIXER GATES
 Cip ip 0 150f
 Cin in 0 150f
 Cqp qp 0 150f

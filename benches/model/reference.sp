@@ -1,7 +1,6 @@
 Wakquad model fit: the whole IP as transistors, small-signal gain from the LO port
-* The fit's command (benches/model/bench.tcl) puts in the corner's header, the cells'
-* netlist, the project's root and the run's folder in place of the names below. dut.inc is
-* the benches' own, with the top level's wiring read from circuits/wakquad.sp.
+* The bench replaces the names that begin with $ before the run, so ngspice cannot read
+* this deck as it stands.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $RUN/dut.inc
@@ -9,7 +8,7 @@ Wakquad model fit: the whole IP as transistors, small-signal gain from the LO po
 .options reltol=1e-4 method=gear rshunt=1e10 gmin=1e-11
 Vcc vcc 0 {vdd}
 
-* Floating 100 ohm LO port with an EMF of 1 V, so the available differential voltage is 0.5 V
+* Floating 100 ohm LO port, 1 V EMF
 Vlo lop_s lon_s dc 0 ac 1
 Rlo_p lop_s lop 50
 Rlo_n lon_s lon 50
