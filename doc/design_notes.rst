@@ -606,11 +606,13 @@ transistors' at 3 GHz and within 0.11 dB over 1.5 to 6 GHz at every corner (tabl
   buffer changed. The bench now reads them from the cells' netlist with the other device sizes,
   and it stops with the device's name when one is missing or its size cannot be read. Because
   the fit reads only node voltages in that run, its figures did not move. At tt and ss_hot every
-  printed figure of the model bench stayed the same (commit 8146459 against 7ba714b), except the
+  printed figure of the model bench stayed the same (commit 8146459 against 1550778), except the
   gain error at 3 GHz at ss_hot (0.045536 to 0.045537 dB). In the fitted cards v_pdrop rose by
   0.8 uV at tt and 0.9 uV at ss_hot, and r_drv at ss_hot fell from 81.9073 to 81.9071 ohm.
-  That shift is the ``rshunt`` of 1e10 ohm on the cap_cmim's internal node, whose 0.17 nA flows
-  through the 5 kohm bias resistor.
+  The kit's cap_cmim adds an internal node, and the deck's ``rshunt`` of 1e10 ohm there draws
+  about 0.17 nA through the 5 kohm bias resistor, which is 0.85 uV. With the planted fault
+  ``model_rc_halved`` the least gain at ss_hot is still -8.66 dB (the patched tree at commit
+  1550778).
 
 The row ``model_gain_band`` holds the largest distance of the model's gain from the
 transistors' over 1.5 to 6 GHz, at each differential output on a 0.25 GHz grid, to 0.5 dB at
