@@ -605,7 +605,7 @@ transistors' at 3 GHz and within 0.11 dB over 1.5 to 6 GHz at every corner (tabl
   and an rppd on each side. Their sizes were typed into the deck, which went stale whenever the
   buffer changed. The bench now reads them from the cells' netlist with the other device sizes,
   and it stops with the device's name when one is missing or its size cannot be read. Because
-  the fit reads only node voltages in that run, its figures did not move. At tt and ss_hot every
+  the fit reads only node voltages in that run, its figures barely moved. At tt and ss_hot every
   printed figure of the model bench stayed the same (commit 8146459 against 1550778), except the
   gain error at 3 GHz at ss_hot (0.045536 to 0.045537 dB). In the fitted cards v_pdrop rose by
   0.8 uV at tt and 0.9 uV at ss_hot, and r_drv at ss_hot fell from 81.9073 to 81.9071 ohm.
