@@ -9,8 +9,8 @@ Rsp lop emp 10
 Rsn lon emn 10
 XCP emp inp cap_cmim w=63.2u l=63.2u
 XCN emn inn cap_cmim w=63.2u l=63.2u
-XRBP vcc inp 0 rppd w=1u l=17.4u b=0
-XRBN vcc inn 0 rppd w=1u l=17.4u b=0
+XRBP vcc inp 0 rppd w=1u l=19.1u b=0 ; the buffer's XRPP, 5 kohm
+XRBN vcc inn 0 rppd w=1u l=19.1u b=0
 
 * MIRROR REFERENCE, 0.5 MA INTO ONE EMITTER, SO EACH THREE-EMITTER SINK TAKES 1.5 MA
 Iref vcc vmir 0.5m
