@@ -1,4 +1,4 @@
-.subckt bias VCC VSS VMIR VB_PAIR
+.subckt bias VCC VSS VMIR VB_PAIR VGN
 
 * REFERENCE CORE
 * Brokaw cell. The loop holds Q1 and Q2 at equal collector current, so
@@ -78,8 +78,15 @@ XRESENSE esense VSS VSS rppd w=0.5u l=19.2u b=0
 * overshoot at turn-on does not reach the sinks
 XRXS x xslow VSS rppd w=0.5u l=48.1u b=0 ; 25 kohm
 
+* GATE LINE OF THE NMOS SINKS
+* The input buffer's sinks are sg13_hv_nmos mirrors of MNR, which a copy of M3 feeds, so
+* they follow the core alone and carry no current before it runs.
+XMPN VGN x VCC VCC sg13_hv_pmos w=200u l=0.5u ng=20 ; copy of M3, 99 uA at tt
+XMNR VGN VGN VSS VSS sg13_hv_nmos w=20u l=1u ng=4 ; 5 um fingers, the sinks' unit
+XCGN VGN VSS cap_cmim w=36.5u l=36.5u ; 2 pF
+
 * VB_PAIR
-XRVB VCC VB_PAIR VSS rppd w=8u l=21u b=0 ; 691 ohm x 0.5 mA, VCC - 0.35 V
+XRVB VCC VB_PAIR VSS rppd w=8u l=25.9u b=0 ; 851 ohm x 0.5 mA, VCC - 0.43 V
 XRVX VB_PAIR vbx VSS rppd w=2u l=10.5u b=0 ; 1.4 kohm, keeps the sink's Vce near 0.7 V
 XQVB vbx VMIR VSS VSS npn13G2 Nx=1 ; one unit sink
 XCVB VB_PAIR VCC cap_cmim w=57.7u l=57.7u ; 5 pF, VB_PAIR follows VCC

@@ -1,4 +1,4 @@
-.subckt input_buffer LOP LON OUTP OUTN VCC VSS VMIR VB_PAIR
+.subckt input_buffer LOP LON OUTP OUTN VCC VSS VGN VB_PAIR
 * OUTP follows LOP. The collector named colp carries the in-phase signal,
 * so it belongs to the transistor whose base is on the LON side.
 * Resistor lengths include the two rppd contact heads (about 70 ohm um / w).
@@ -13,8 +13,8 @@ XTN1 tapn LON VSS rppd w=20u l=1.66u b=0
 XQP coln tapp emitp VSS npn13G2 Nx=8 ; r' near 13 ohm at 3 mA
 XQN colp tapn emitn VSS npn13G2 Nx=8
 XRDEG emitp emitn VSS rppd w=10u l=2.115u b=0 ; 62 ohm, 50 in the plan, spent on the third harmonic at 0 dBm
-XSINKP emitp VMIR VSS VSS npn13G2 Nx=6 ; 3 mA
-XSINKN emitn VMIR VSS VSS npn13G2 Nx=6
+XSINKP emitp VGN VSS VSS sg13_hv_nmos w=600u l=1u ng=120 ; 3 mA, 30 units of MNR
+XSINKN emitn VGN VSS VSS sg13_hv_nmos w=600u l=1u ng=120
 XRCP VCC colp VSS rppd w=7.15u l=3.58u b=0 ; 140 ohm, 0.42 V drop
 XRCN VCC coln VSS rppd w=7.15u l=3.58u b=0
 
@@ -28,10 +28,8 @@ XRBN VCC basen VSS rppd w=1u l=17.4u b=0
 * PRE-EFS
 XEFP VCC basep efp VSS npn13G2 Nx=6 ; 1 mA per emitter at rest, under 2 mA at the peak
 XEFN VCC basen efn VSS npn13G2 Nx=6
-XEFSP1 efp VMIR VSS VSS npn13G2 Nx=6
-XEFSP2 efp VMIR VSS VSS npn13G2 Nx=6
-XEFSN1 efn VMIR VSS VSS npn13G2 Nx=6
-XEFSN2 efn VMIR VSS VSS npn13G2 Nx=6
+XEFSP efp VGN VSS VSS sg13_hv_nmos w=1200u l=1u ng=240 ; 6 mA, 60 units of MNR
+XEFSN efn VGN VSS VSS sg13_hv_nmos w=1200u l=1u ng=240
 
 * PPF INPUT COUPLING AND BIAS
 XCPP OUTP efp cap_cmim w=63.2u l=63.2u ; 6 pF

@@ -12,8 +12,8 @@ Wakquad model fit, block run: the input buffer, with the bias and the drawn core
 * does not converge at ff_cold, so the core stays on as its load, through two ammeters.
 * The bias has a supply of its own, so that its current is known.
 .subckt fit_buffer LOP LON IP IN QP QN VCC VCCB VSS
-xbias VCCB VSS vmir vb_pair bias
-xbuffer LOP LON ppf_inp ppf_inn VCC VSS vmir vb_pair input_buffer
+xbias VCCB VSS vmir vb_pair vgn bias
+xbuffer LOP LON ppf_inp ppf_inn VCC VSS vgn vb_pair input_buffer
 xcore core_inp core_inn IP IN QP QN VCC VSS vmir quad_core
 Vload_p ppf_inp core_inp dc 0
 Vload_n ppf_inn core_inn dc 0

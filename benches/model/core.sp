@@ -9,7 +9,7 @@ Wakquad model fit, block run: the bias and the drawn core, driven at the PPF inp
 
 * The core as the top level wires it, with the bias on a supply of its own
 .subckt fit_core INP INN IP IN QP QN VCC VCCB VSS
-xbias VCCB VSS vmir vb_pair bias
+xbias VCCB VSS vmir vb_pair vgn bias
 xcore INP INN IP IN QP QN VCC VSS vmir quad_core
 xwire_mir vmir VSS cparasitic c=30f
 xwire_vb vb_pair VSS cparasitic c=10f
