@@ -80,9 +80,15 @@ XRXS x xslow VSS rppd w=0.5u l=48.1u b=0 ; 25 kohm
 
 * GATE LINE OF THE NMOS SINKS
 * The input buffer's sinks are sg13_hv_nmos mirrors of MNR, which a copy of M3 feeds, so
-* they follow the core alone and carry no current before it runs.
-XMPN VGN x VCC VCC sg13_hv_pmos w=200u l=0.5u ng=20 ; copy of M3, 99 uA at tt
-XMNR VGN VGN VSS VSS sg13_hv_nmos w=20u l=1u ng=4 ; 5 um fingers, the sinks' unit
+* they follow the core alone and carry no current before it runs. QNC holds MNR's drain at
+* VB_PAIR - Vbe, the pair sinks' own Vds, because the sinks lose 10 to 20 % of their current
+* between 0.8 and 0.25 V. RSH and RGB lift QNC's collector 0.25 V above VGN, so that it keeps
+* 0.4 V of Vce where VGN is lowest (ff_hot).
+XMPN gc x VCC VCC sg13_hv_pmos w=220u l=0.5u ng=22 ; 1.1 x M3, RGB takes the tenth
+XQNC gc VB_PAIR nr VSS npn13G2 Nx=1 ; replica of the pair's emitter
+XMNR nr VGN VSS VSS sg13_hv_nmos w=5u l=0.5u ng=1 ; the sinks' unit, 100 uA
+XRSH gc VGN VSS rppd w=0.5u l=59.3u b=0 ; 31 kohm
+XRGB VGN VSS VSS rppd w=0.5u l=240u b=0 ; 125 kohm, 8 uA
 XCGN VGN VSS cap_cmim w=36.5u l=36.5u ; 2 pF
 
 * VB_PAIR

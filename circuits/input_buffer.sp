@@ -13,8 +13,8 @@ XTN1 tapn LON VSS rppd w=20u l=1.66u b=0
 XQP coln tapp emitp VSS npn13G2 Nx=8 ; r' near 13 ohm at 3 mA
 XQN colp tapn emitn VSS npn13G2 Nx=8
 XRDEG emitp emitn VSS rppd w=10u l=2.115u b=0 ; 62 ohm, 50 in the plan, spent on the third harmonic at 0 dBm
-XSINKP emitp VGN VSS VSS sg13_hv_nmos w=600u l=1u ng=120 ; 3 mA, 30 units of MNR
-XSINKN emitn VGN VSS VSS sg13_hv_nmos w=600u l=1u ng=120
+XSINKP emitp VGN VSS VSS sg13_hv_nmos w=150u l=0.5u ng=30 ; 3 mA, 30 units of MNR, short for 50 fF
+XSINKN emitn VGN VSS VSS sg13_hv_nmos w=150u l=0.5u ng=30
 XRCP VCC colp VSS rppd w=7.15u l=3.58u b=0 ; 140 ohm, 0.42 V drop
 XRCN VCC coln VSS rppd w=7.15u l=3.58u b=0
 
@@ -28,8 +28,8 @@ XRBN VCC basen VSS rppd w=1u l=17.4u b=0
 * PRE-EFS
 XEFP VCC basep efp VSS npn13G2 Nx=6 ; 1 mA per emitter at rest, under 2 mA at the peak
 XEFN VCC basen efn VSS npn13G2 Nx=6
-XEFSP efp VGN VSS VSS sg13_hv_nmos w=1200u l=1u ng=240 ; 6 mA, 60 units of MNR
-XEFSN efn VGN VSS VSS sg13_hv_nmos w=1200u l=1u ng=240
+XEFSP efp VGN VSS VSS sg13_hv_nmos w=280u l=0.5u ng=56 ; 56 units, 6 mA at the emitter's 0.35 V more Vds
+XEFSN efn VGN VSS VSS sg13_hv_nmos w=280u l=0.5u ng=56
 
 * PPF INPUT COUPLING AND BIAS
 XCPP OUTP efp cap_cmim w=63.2u l=63.2u ; 6 pF
