@@ -2,6 +2,7 @@ Wakquad compression bench, 6 GHz
 .include dut.inc
 .include nodeset.inc
 .include lo.inc
+.include hbt_probes.inc
 .param vdd=1.8 freq=6g pin_dbm=-10
 Vcc vcc 0 {vdd}
 .save v(ip) v(in) v(qp) v(qn) v(xdut.vb_pair)
@@ -24,12 +25,14 @@ alter rlo_p = 50
 alter rlo_n = 50
 
 * 15 NS TO SETTLE, THEN 30 PERIODS AT 64 POINTS A PERIOD, FOR EACH LEVEL
+* Every level keeps its HBT probes, because the level nearest above the compression
+* point is known only once the sweep is done.
 foreach level -10 -6 -3 -1 0 1 2 3 4 5 6 7 8
   alterparam pin_dbm = $level
   reset
   tran 2.604167p 20n 15n 2.604167p
-  linearize v(ip) v(in) v(qp) v(qn)
-  wrdata p1db_level_{$level}.dat v(ip) v(in) v(qp) v(qn)
+  linearize
+  wrdata p1db_level_{$level}.dat all
 end
 .endc
 .end

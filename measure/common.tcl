@@ -106,3 +106,42 @@ proc report_ramp {op table prefix} {
     wak::report ${prefix}idd_final_ma [expr {1000.0 * $idd}]
     wak::report ${prefix}idd_live_ma [expr {1000.0 * $live_idd}]
 }
+
+# Voltage of a net over a table, with the ground net 0 as zeros
+proc node_voltage {table net} {
+    if {$net eq "0"} {
+        return [lrepeat [llength [wak::column $table time]] 0.0]
+    }
+    wak::column $table v($net)
+}
+
+# Least Vce over a table among the HBTs given as {path collector base emitter}, as {vce path}
+proc least_vce {table hbts} {
+    if {![llength $hbts]} {
+        error "least_vce: no HBT given"
+    }
+    set found {}
+    foreach hbt $hbts {
+        lassign $hbt path collector base emitter
+        set values {}
+        foreach c [node_voltage $table $collector] e [node_voltage $table $emitter] {
+            lappend values [expr {$c - $e}]
+        }
+        lappend found [list [wak::least $values] $path]
+    }
+    lindex [lsort -real -index 0 $found] 0
+}
+
+# The lowest level of a sweep at or above a given drive
+proc level_at_or_above {levels drive} {
+    set above {}
+    foreach level $levels {
+        if {$level >= $drive} {
+            lappend above $level
+        }
+    }
+    if {![llength $above]} {
+        error "level_at_or_above: no level of {$levels} reaches $drive"
+    }
+    lindex [lsort -real $above] 0
+}

@@ -10,19 +10,13 @@ source [file join [file dirname $here] tools probes.tcl]
 set folder [lindex $argv 0]
 set hbts [probes::top_hbts [file join [file dirname $here] circuits]]
 set runs {1g5 1.5e9 3g 3e9 6g 6e9}
-
-proc voltage {table net} {
-    if {$net eq "0"} {
-        return [lrepeat [llength [wak::column $table time]] 0.0]
-    }
-    wak::column $table v($net)
-}
+set labels {1g5 "1.5 GHz" 3g "3 GHz" 6g "6 GHz"}
 
 # Per HBT: largest and least Vce over a table
 proc vce_span {table hbt} {
     lassign $hbt path collector base emitter
     set values {}
-    foreach c [voltage $table $collector] e [voltage $table $emitter] {
+    foreach c [node_voltage $table $collector] e [node_voltage $table $emitter] {
         lappend values [expr {$c - $e}]
     }
     list [wak::most $values] [wak::least $values]
@@ -41,13 +35,10 @@ set ef_least {}
 set idle [wak::read_table [file join $folder drive_idle.dat]]
 set times [wak::column $idle time]
 lappend idd [expr {-1000.0 * [wak::mean $times [wak::column $idle i(vcc)] [lindex $times 0]]}]
-set idle_least {}
 foreach hbt $hbts {
-    lassign [vce_span $idle $hbt] most least
-    lappend vce_max $most
-    lappend idle_least [list $least [lindex $hbt 0]]
+    lappend vce_max [lindex [vce_span $idle $hbt] 0]
 }
-set dc_least [lindex [lsort -real -index 0 $idle_least] 0]
+set dc_least [least_vce $idle $hbts]
 
 # 0 DBM AT EACH FREQUENCY
 foreach {name frequency} $runs {
@@ -65,10 +56,10 @@ foreach {name frequency} $runs {
     lappend pp_imbalances [expr {abs([wak::db [expr {[wak::pp $times $i $start] / [wak::pp $times $q $start]}]])}]
     lappend idd [expr {-1000.0 * [wak::mean $times [wak::column $table i(vcc)] $start]}]
 
+    lassign [least_vce $table $hbts] least path
+    lappend vce_min [list $least $path [dict get $labels $name]]
     foreach hbt $hbts {
-        lassign [vce_span $table $hbt] most least
-        lappend vce_max $most
-        lappend vce_min [list $least [lindex $hbt 0] $name]
+        lappend vce_max [lindex [vce_span $table $hbt] 0]
         if {[probes::is_follower $hbt]} {
             set current [wak::column $table @q.[lindex $hbt 0].qnpn13g2\[ie\]]
             lappend ef_least [list [expr {-1000.0 * [wak::most $current]}] [lindex $hbt 0] $name]
@@ -91,7 +82,9 @@ puts "note: least DC Vce is on [lindex $dc_least 1]"
 set cycle_least [lindex [lsort -real -index 0 $vce_min] 0]
 wak::report vce_min_cycle_v [lindex $cycle_least 0]
 puts "note: least Vce over the 0 dBm cycle is on [lindex $cycle_least 1] at [lindex $cycle_least 2]"
-wak::report vce_min_v [wak::least [list [lindex $cycle_least 0] [lindex $dc_least 0]]]
+set floor [lindex [lsort -real -index 0 [list [linsert $dc_least end DC] $cycle_least]] 0]
+wak::report vce_min_v [lindex $floor 0]
+puts "note: least HBT Vce at DC and over the 0 dBm cycle is [format %.3f [lindex $floor 0]] V on [lindex $floor 1] at [lindex $floor 2], of [llength $hbts] HBTs"
 wak::report idd_ma [wak::most $idd]
 set worst_delay {}
 foreach delay $delays {

@@ -160,6 +160,44 @@ test p1db-none {no compression in the sweep is refused} -body {
     wak::p1db {-10 0 5} {-12 -2 3}
 } -returnCodes error -match glob -result {*no 1 dB compression*}
 
+# VCE FLOOR
+
+test least-vce-known {collector 0.8 V over emitter 0.45 V reads 0.35 V on q1, not 0.7 or -0.35} -body {
+    set table [dict create time {0 1 2} c1 {0.9 0.8 1.0} e1 {0.3 0.45 0.2} c2 {0.5 0.6 0.7}]
+    lassign [least_vce $table {{q1 c1 b1 e1} {q2 c2 b2 0}}] vce path
+    list [near $vce 0.35 1e-12] $path
+} -result {1 q1}
+
+test least-vce-orders {the lower device wins in either order of the list and of the values} -body {
+    set table [dict create time {0 1} c1 {0.9 0.8} e1 {0.3 0.45} c2 {0.5 0.6}]
+    set swapped [dict create time {0 1} c1 {0.9 0.8} e1 {0.3 0.2} c2 {0.5 0.3}]
+    set hbts {{q1 c1 b1 e1} {q2 c2 b2 0}}
+    set reversed [lreverse $hbts]
+    list [lindex [least_vce $table $hbts] 1] [lindex [least_vce $table $reversed] 1] \
+        [lindex [least_vce $swapped $hbts] 1] [lindex [least_vce $swapped $reversed] 1]
+} -result {q1 q1 q2 q2}
+
+test least-vce-missing {an HBT whose collector was not saved is refused} -body {
+    least_vce [dict create time {0 1} e1 {0.3 0.45}] {{q1 c1 b1 e1}}
+} -returnCodes error -match glob -result {*no column*}
+
+test least-vce-garbled {a voltage that is no number is refused} -body {
+    least_vce [dict create time {0 1} c1 {0.9 x} e1 {0.3 0.45}] {{q1 c1 b1 e1}}
+} -returnCodes error -match glob -result {*}
+
+test least-vce-none {no HBT at all is refused} -body {
+    least_vce [dict create time {0 1}] {}
+} -returnCodes error -match glob -result {*no HBT*}
+
+test level-above-known {0.54 dBm picks the 1 dBm level, not 0 or 2, in any order, and 1 dBm picks itself} -body {
+    list [level_at_or_above {-10 -3 -1 0 1 2 3} 0.54] [level_at_or_above {3 1 -10 2 0} 0.54] \
+        [level_at_or_above {-10 0 1 2} 1.0]
+} -result {1 1 1}
+
+test level-above-none {a drive above the whole sweep is refused} -body {
+    level_at_or_above {-10 0 1 2} 2.5
+} -returnCodes error -match glob -result {*no level*}
+
 # TABLES
 
 test table-read {a wrdata table with a complex column} -body {
