@@ -3,12 +3,14 @@ Input buffer, small-signal gain, input match and operating point
 
 * SUPPLY AND BIAS STAND-IN
 VCC vcc 0 {vdd}
-VBP vb_pair 0 {vdd - 0.35}
-* The bias block's unit current follows 1/R of rppd, so the stand-in does too.
-* The follower supplies the sinks' base current, as the bias block will.
-IREF 0 refc {0.5m * 260 / rsh_rppd}
-XREF refc vmir 0 0 npn13G2 Nx=1
-EMIR vmir 0 refc 0 1
+VBP vb_pair 0 {vdd - 0.43}
+* The bias block's unit current follows 1/R of rppd, so the stand-in does too. Its gate
+* line is the bias block's own, with MNR's drain held at the pair's emitter potential.
+IREF 0 gc {110u * 260 / rsh_rppd}
+XQNC gc vb_pair nr 0 npn13G2 Nx=1
+XMNR nr vgn 0 0 sg13_hv_nmos w=5u l=0.5u ng=1
+XRSH gc vgn 0 rppd w=0.5u l=59.3u b=0
+XRGB vgn 0 0 rppd w=0.5u l=240u b=0
 
 * FLOATING 100 OHM SOURCE
 * An AC magnitude of 2 puts 1 V of available voltage across a matched load.
@@ -16,7 +18,7 @@ VLO srcp srcn dc 0 ac 2
 RSP srcp lop 50
 RSN srcn lon 50
 
-XBUF lop lon outp outn vcc 0 vmir vb_pair input_buffer
+XBUF lop lon outp outn vcc 0 vgn vb_pair input_buffer
 
 * PPF INPUT STAND-IN
 RLP outp 0 1k
@@ -25,22 +27,22 @@ RLN outn 0 1k
 CLN outn 0 0.6p
 
 .control
-save v(lop) v(lon) v(srcp) v(srcn) v(outp) v(outn) v(vmir) v(vb_pair)
+save v(lop) v(lon) v(srcp) v(srcn) v(outp) v(outn) v(vgn) v(vb_pair)
 + v(xbuf.colp) v(xbuf.coln) v(xbuf.emitp) v(xbuf.emitn) v(xbuf.basep) v(xbuf.basen)
-+ v(xbuf.efp) v(xbuf.efn) v(vcc) i(vcc) i(vbp)
++ v(xbuf.efp) v(xbuf.efn) v(vcc) v(gc) v(nr) i(vcc) i(vbp)
 + @q.xbuf.xqp.qnpn13g2[ic] @q.xbuf.xqn.qnpn13g2[ic] @q.xbuf.xefp.qnpn13g2[ie]
 op
 
 * OPERATING POINT
 let vce_qp = v(xbuf.coln) - v(xbuf.emitp)
 let vce_qn = v(xbuf.colp) - v(xbuf.emitn)
-let vce_sinkp = v(xbuf.emitp)
-let vce_sinkn = v(xbuf.emitn)
+let vds_sinkp = v(xbuf.emitp)
+let vds_sinkn = v(xbuf.emitn)
 let vce_efp = v(vcc) - v(xbuf.efp)
 let vce_efn = v(vcc) - v(xbuf.efn)
-let vce_efsinkp = v(xbuf.efp)
-let vce_efsinkn = v(xbuf.efn)
-let vce_ref = v(vmir)
+let vds_efsinkp = v(xbuf.efp)
+let vds_efsinkn = v(xbuf.efn)
+let vce_ref = v(gc) - v(nr)
 let i_pair_ma = 1000 * @q.xbuf.xqp.qnpn13g2[ic]
 let i_pair_ma_n = 1000 * @q.xbuf.xqn.qnpn13g2[ic]
 let i_ef_ma = -1000 * @q.xbuf.xefp.qnpn13g2[ie]
@@ -49,25 +51,22 @@ let idd_ma = -1000 * i(vcc)
 let ib_pair_ua = -1e6 * i(vbp)
 let base_ef_drop = v(vcc) - v(xbuf.basep)
 let vcc_minus_col = v(vcc) - v(xbuf.colp)
-let vce_all = vector(8)
+let vce_all = vector(5)
 let vce_all[0] = vce_qp
 let vce_all[1] = vce_qn
-let vce_all[2] = vce_sinkp
-let vce_all[3] = vce_sinkn
-let vce_all[4] = vce_efp
-let vce_all[5] = vce_efn
-let vce_all[6] = vce_efsinkp
-let vce_all[7] = vce_efsinkn
+let vce_all[2] = vce_efp
+let vce_all[3] = vce_efn
+let vce_all[4] = vce_ref
 let vce_min = vecmin(vce_all)
 let vce_max = vecmax(vce_all)
 echo "vce_qp = $&vce_qp"
 echo "vce_qn = $&vce_qn"
-echo "vce_sinkp = $&vce_sinkp"
-echo "vce_sinkn = $&vce_sinkn"
+echo "vds_sinkp = $&vds_sinkp"
+echo "vds_sinkn = $&vds_sinkn"
 echo "vce_efp = $&vce_efp"
 echo "vce_efn = $&vce_efn"
-echo "vce_efsinkp = $&vce_efsinkp"
-echo "vce_efsinkn = $&vce_efsinkn"
+echo "vds_efsinkp = $&vds_efsinkp"
+echo "vds_efsinkn = $&vds_efsinkn"
 echo "vce_min = $&vce_min"
 echo "vce_max = $&vce_max"
 echo "vce_ref = $&vce_ref"

@@ -5,12 +5,15 @@ Input buffer, input 1 dB compression at 6 GHz
 .options noinit
 
 * SUPPLY AND BIAS STAND-IN
-* The bias block's unit current follows 1/R of rppd, so the stand-in does too.
+* The bias block's unit current follows 1/R of rppd, so the stand-in does too. Its gate
+* line is the bias block's own, with MNR's drain held at the pair's emitter potential.
 VCC vcc 0 {vdd}
-VBP vb_pair 0 {vdd - 0.35}
-IREF 0 refc {0.5m * 260 / rsh_rppd}
-XREF refc vmir 0 0 npn13G2 Nx=1
-EMIR vmir 0 refc 0 1
+VBP vb_pair 0 {vdd - 0.43}
+IREF 0 gc {110u * 260 / rsh_rppd}
+XQNC gc vb_pair nr 0 npn13G2 Nx=1
+XMNR nr vgn 0 0 sg13_hv_nmos w=5u l=0.5u ng=1
+XRSH gc vgn 0 rppd w=0.5u l=59.3u b=0
+XRGB vgn 0 0 rppd w=0.5u l=240u b=0
 
 * FLOATING 100 OHM SOURCE
 * Open-circuit peak is twice the available voltage, sqrt(800 P) for P in watts.
@@ -19,7 +22,7 @@ BLO srcp srcn v = {sqrt(0.8 * pow(10, pin / 10))} * sin(2 * pi * 6e9 * time)
 RSP srcp lop 50
 RSN srcn lon 50
 
-XBUF lop lon outp outn vcc 0 vmir vb_pair input_buffer
+XBUF lop lon outp outn vcc 0 vgn vb_pair input_buffer
 
 * PPF INPUT STAND-IN
 RLP outp 0 1k
@@ -62,15 +65,19 @@ foreach level -20 -10 -6 -4 -2 0 1 2 3 4
   let ef_highs = vector(2)
   let ef_highs[0] = vecmax(vce_efp)
   let ef_highs[1] = vecmax(vce_efn)
-  let lows = vector(8)
+  let lows = vector(4)
   let lows[0] = vecmin(vce_qp)
   let lows[1] = vecmin(vce_qn)
   let lows[2] = vecmin(vce_efp)
   let lows[3] = vecmin(vce_efn)
-  let lows[4] = vecmin(v(xbuf.emitp))
-  let lows[5] = vecmin(v(xbuf.emitn))
-  let lows[6] = vecmin(v(xbuf.efp))
-  let lows[7] = vecmin(v(xbuf.efn))
+
+  * Vds of the NMOS sinks, apart from the HBTs
+  let sink_lows = vector(4)
+  let sink_lows[0] = vecmin(v(xbuf.emitp))
+  let sink_lows[1] = vecmin(v(xbuf.emitn))
+  let sink_lows[2] = vecmin(v(xbuf.efp))
+  let sink_lows[3] = vecmin(v(xbuf.efn))
+  let sink_vds_min = vecmin(sink_lows)
   let vce_pair_max = vecmax(pair_highs)
   let vce_ef_max = vecmax(ef_highs)
   let vce_min = vecmin(lows)
@@ -87,6 +94,7 @@ foreach level -20 -10 -6 -4 -2 0 1 2 3 4
   echo "vce_pair_max_v = $&vce_pair_max"
   echo "vce_ef_max_v = $&vce_ef_max"
   echo "vce_min_v = $&vce_min"
+  echo "sink_vds_min_v = $&sink_vds_min"
   echo "ef_current_min_ma = $&ef_current_min"
 
   * Interpolate between the steps around 1 dB of compression

@@ -2,19 +2,22 @@ Input buffer, pair gain against t 2 R_C / (R_deg + 2 r')
 .include $ROOT/circuits/input_buffer.sp
 
 * SUPPLY AND BIAS STAND-IN
-* The bias block's unit current follows 1/R of rppd, so the stand-in does too.
+* The bias block's unit current follows 1/R of rppd, so the stand-in does too. Its gate
+* line is the bias block's own, with MNR's drain held at the pair's emitter potential.
 VCC vcc 0 {vdd}
-VBP vb_pair 0 {vdd - 0.35}
-IREF 0 refc {0.5m * 260 / rsh_rppd}
-XREF refc vmir 0 0 npn13G2 Nx=1
-EMIR vmir 0 refc 0 1
+VBP vb_pair 0 {vdd - 0.43}
+IREF 0 gc {110u * 260 / rsh_rppd}
+XQNC gc vb_pair nr 0 npn13G2 Nx=1
+XMNR nr vgn 0 0 sg13_hv_nmos w=5u l=0.5u ng=1
+XRSH gc vgn 0 rppd w=0.5u l=59.3u b=0
+XRGB vgn 0 0 rppd w=0.5u l=240u b=0
 
 * FLOATING 100 OHM SOURCE
 VLO srcp srcn dc 0 ac 2
 RSP srcp lop 50
 RSN srcn lon 50
 
-XBUF lop lon outp outn vcc 0 vmir vb_pair input_buffer
+XBUF lop lon outp outn vcc 0 vgn vb_pair input_buffer
 
 * PPF INPUT STAND-IN
 RLP outp 0 1k
