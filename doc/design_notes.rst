@@ -292,20 +292,26 @@ zero-crossing and P1dB margins, so the collector load was raised.
 Vce over the LO cycle
 ---------------------
 
-Every HBT keeps more than 0.4 V of Vce at DC (least 0.44 V, on the bias's QR at ss_cold).
-Over the 0 dBm cycle two devices dip below the card's 0.4 V: the pair's emitter sink
+The row ``vce_floor`` holds the least Vce of every HBT of the circuit (20 devices) at DC and
+over the 0 dBm cycle at 1.5, 3 and 6 GHz at 0.4 V, and the ``drive`` bench names the device
+and the frequency. With the buffer's sinks on NMOS mirrors the buffer's own HBTs keep their
+floor at every corner. The pair is the least at the peak of its collector swing (0.406 V at
+ff_hot, 3 GHz, and 0.451 V at tt), and QNC keeps 0.494 V at ff_hot. The row still misses on
+two bias devices, QR (0.361 V at ss_cold) and QDET (0.386 V at ss_hot), both at DC (``drive``
+at the five corners, commit ae69152). At the P1dB drive the pair reaches 0.380 V at tt and
+0.332 V at ff_hot, at 2 dBm (``p1db``, same run).
+
+Before the NMOS sinks, two devices dipped below the card's 0.4 V: the pair's emitter sink
 (``xbuffer.xsinkn``, 0.389 V at 1.5 GHz at ss_cold) and, since R_C went to 140 ohm, the pair
-transistor itself at the peak of its collector swing (``xbuffer.xqn``, 0.364 V at tt and
-0.335 V at ss_hot, 1.5 GHz). The ``drive`` bench now names the device at the least Vce over
-the cycle as well as at DC.
-On the drawn core the pair's dip is 0.328 V at ff_hot, 0.364 V at tt and 0.335 V at ss_hot
+transistor itself (``xbuffer.xqn``, 0.364 V at tt and 0.335 V at ss_hot, 1.5 GHz).
+On the drawn core the pair's dip was 0.328 V at ff_hot, 0.364 V at tt and 0.335 V at ss_hot
 (``drive`` in the ``signoff run`` of ``make test`` at commit 9743508), just under the 0.33 V
 that ``hbt_low_vce.sp`` swept. The bench now goes down to 0.30 V. At ff_hot the collector
 current stays within 0.01 %, and |h21| at 6 GHz falls smoothly from 49.2 at 0.8 V to 43.2 at
 0.33 V and 42.5 at 0.30 V for the pair, with no knee (``tools/blockrun.tcl`` at ff_hot on the
 tree of commit 1a9f8ab with the longer sweep).
 
-We kept these dips because the model stays in forward operation there.
+The earlier dips were kept because the model stays in forward operation there.
 ``benches/blocks/hbt_low_vce.sp`` forces each device's peak current (6 mA in Nx=8, 3 mA in
 Nx=6), bypasses the emitter, and takes the collector from 0.8 V down to 0.33 V of Vce. The
 collector current does not move (under 0.01%), and |h21| at 6 GHz falls smoothly, from 46.4
@@ -315,6 +321,67 @@ has already happened at 0.38 V and comes from the larger Cbc at low Vcb
 quasi-saturation is inactive at -40 C, so at ss_cold the result rests on the same behaviour at
 tt and 85 C. There the forward Vbc at the dip (about 0.55 V against a Vbe of 0.93 V at 1 mA)
 injects nothing that the DC sweep can see.
+
+NMOS sinks and the gate line
+----------------------------
+
+The pair's sinks and the pre-EFs' sinks are sg13_hv_nmos mirrors of one unit (MNR, 5 um by
+0.5 um) on the gate line VGN. The first cut used 1 um devices off a plain diode and lost
+both P1dB and bias current.
+
+* P1dB fell to -1.27 dBm at ss_cold and -0.26 dBm at tt (``p1db`` at commit f2357e7). With the
+  pre-EFs' sinks replaced by ideal 6 mA sources, P1dB rose by 1.6 dB at tt and 1.9 dB at
+  ss_cold and the small-signal gain by 0.7 dB. With the pair's sinks replaced instead, P1dB rose
+  by 1.25 dB and the gain fell by 0.75 dB (``p1db`` at tt and ss_cold on working copies of
+  commit f2357e7, levels -10 to 3 dBm). The pre-EF sinks' 350 fF asked several mA of each
+  follower at 6 GHz, and the pair sinks' capacitance removed degeneration across R_deg.
+  At 0.5 um and 20 uA/um a 3 mA sink has 53 fF at 6 GHz against 169 fF at 1 um and 5 uA/um
+  (scratch deck at tt), so every sink is now at 0.5 um.
+* The shorter devices lose 18 % of their current between 0.8 and 0.25 V of Vds, and the sinks
+  sit at 0.37 V (ss_cold) to 0.69 V (ff_hot). The reference therefore runs at the sinks' own
+  Vds. QNC, an npn with its base on VB_PAIR, holds MNR's drain at VB_PAIR - Vbe, 40 to 50 mV
+  above the pair's emitters. Beside the whole circuit, such a replica gave 2.954 to 2.961 mA
+  over the five corners, a plain diode 2.78 to 2.93 mA, and an NMOS in QNC's place 2.95 to
+  3.05 mA (scratch deck on commit f2357e7).
+* With QNC's collector on VGN its Vce fell to 0.12 V at ff_hot, where VGN is lowest and the
+  emitters highest. RSH and RGB now lift its collector about 0.25 V above VGN, and RGB takes
+  8 uA of the reference, which MPN (1.1 times M3) makes up. QNC keeps 0.494 V at ff_hot.
+* I_q R_C is 0.405 to 0.415 V and I_q R_deg 0.179 to 0.184 V over the five corners (2.4 % and
+  2.6 %), where the first cut had 0.390 V at ss_cold. The pre-EF sinks carry 5.3 to 6.5 mA
+  (DC op of the whole circuit at commit bdc3539).
+
+The figures of the gate line and sinks at commit ae69152 (``sparam``, ``drive``, ``p1db`` and
+``quadrature`` at the five corners):
+
+=====================  ==============  ===================
+figure                 worst           corner
+=====================  ==============  ===================
+gain                   -3.36 dB        ss_hot
+input P1dB             0.54 dBm        ss_cold (1.24 dBm at tt)
+zero-crossing error    2.31 deg        tt
+VSWR                   1.104           ff_hot
+largest Vce            1.33 V          ss_cold
+supply current         25.3 mA         tt
+least EF current       0.34 mA         ss_cold (``xbuffer.xefp``, 6 GHz)
+=====================  ==============  ===================
+
+The gain at ss_hot misses the aim of -3.0 dB, which leaves room for about half a decibel of
+later losses. The gain and P1dB trade through R_deg and the tap, so the gain has to come from
+the collector swing or from the stages after the pair. These attempts were made:
+
+* VB_PAIR 90 mV lower (VCC - 0.52 V), to give R_C the pair's headroom. The bias's QC has its
+  base on VB_PAIR, so QR saturated at ss_cold, VMIR rose, QVB drew 0.73 mA, and VB_PAIR fell to
+  VCC - 0.76 V (DC op of the whole circuit, working tree of commit bdc3539). Reverted.
+* A PMOS bleed of 0.4 mA into each collector with R_C at 150 ohm, so that the drop at the peak
+  of the collector swing stays the same. At 0.38 V of Vds the hv PMOS has only 4.5 kohm of
+  output resistance at 40 um and 46 fF at 160 um, and the gain at ss_hot fell to -3.68 dB
+  (``sparam`` at ss_hot, working tree of commit bdc3539). Reverted.
+* The pair's sinks at 53 fF in place of 169 fF cost about 0.3 dB of the first cut's gain at
+  6 GHz, which P1dB bought back. Restoring the gain with a capacitor across R_deg would spend
+  the same P1dB, which holds by 0.54 dB.
+
+The best figure is -3.36 dB at ss_hot (commit ae69152). The pre-EFs lose 1.5 dB at 6 GHz
+there, so the next gain is likely in the pre-EFs and their load.
 
 Passives under mismatch
 -----------------------
