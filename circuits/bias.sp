@@ -41,26 +41,42 @@ XMS2 s VCC VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 ; weak pull-down, 1 to 2.5 uA
 XMS3 s d2 VCC VCC sg13_hv_pmos w=40u l=0.5u ng=4 ; 1/5 copy of Q2's current
 
 * MIRROR BASE LINE
-* QC holds QR at VB_PAIR - Vbe, the pair sinks' own Vce, because self-heating gives
-* the sinks about 10 %/V of output conductance. MPS, RQ and MPO then supply the base
-* current of 48 units, which a diode alone would take from the reference.
+* QC holds QR at a Vce that follows the driver sinks' (VCC less a Vbe), because
+* self-heating gives the sinks about 10 %/V of output conductance. MPS, MPD and MPO
+* then supply the base current of the 13 units on VMIR, which a diode alone would take
+* from the reference.
 XMR c xslow VCC VCC sg13_hv_pmos w=1000u l=0.5u ng=100 ; 5 x M3
-XQC c VB_PAIR cr VSS npn13G2 Nx=1 ; cascode, at QR's current
+XQC c vbc cr VSS npn13G2 Nx=1 ; cascode, at QR's current
 XQR cr VMIR VSS VSS npn13G2 Nx=1 ; reference for the unit sink
-XMPS q c VCC VCC sg13_hv_pmos w=100u l=0.5u ng=10 ; wide, so c sits high enough for QC
-XRQ q VSS VSS rppd w=0.5u l=38.6u b=0 ; 20 kohm, keeps the pole at q near 80 MHz
-XMPO mpo q gated VCC sg13_hv_pmos w=10u l=0.5u ng=1 ; 51 to 110 uA at 1.0 to 1.3 V of Vsg, saturated with 0.74 V or more across it
+XRBC VCC vbc VSS rppd w=0.5u l=12.5u b=0 ; 6.5 kohm at MNR / 2, VCC - 0.34 V
+XMNBC vbc VGN VSS VSS sg13_hv_nmos w=10u l=1u ng=2 ; MNR / 2
 XRPD VMIR VSS VSS rppd w=0.5u l=50u b=0 ; 26 kohm bleed keeps MPO on
 XCM c VMIR cap_cmim w=115u l=115u ; 20 pF Miller round QR and QC, helper loop crosses near 25 MHz
 XCV VMIR VSS cap_cmim w=81.6u l=81.6u ; 10 pF decoupling of the base line
 
-* HELPER START-UP
-* MPO draws through MPL, a copy of M3, so it has no current before the core runs. MPE
-* then keeps it off until the supply clears the helper's own headroom (the drop across
-* RVB, QC's Vbe and QR's Vce, near 1.5 V at ss_cold), below which QC starves, c sits at
-* the rail and MPO would hold VMIR up open loop.
-XMPL limited x VCC VCC sg13_hv_pmos w=400u l=0.5u ng=40 ; 2 x M3, MPO needs 51 to 110 uA
-XMPE gated lowsupply limited VCC sg13_hv_pmos w=80u l=0.5u ng=8 ; after MPL, so its drop costs no current
+* HELPER
+* MPO mirrors MPD, which carries what MPS leaves of MNQ's current, so MPO can never
+* exceed twice MNQ's current and has none before the core runs.
+XMPS q c VCC VCC sg13_hv_pmos w=100u l=0.5u ng=10 ; wide, so c sits high enough for QC
+XMNQ q VGN VSS VSS sg13_hv_nmos w=10u l=1u ng=2 ; MNR / 2, so MPO is capped at one M3
+XMPE gated lowsupply VCC VCC sg13_hv_pmos w=80u l=0.5u ng=8 ; feeds MPD and MPO alike, so its drop does not move the ratio
+XMPD q q gated VCC sg13_hv_pmos w=7u l=0.5u ng=7
+XMPO mpo q gated VCC sg13_hv_pmos w=14u l=0.5u ng=14 ; 2 x MPD, the sinks need 41 to 51 uA
+
+* LIMIT ON C
+* While QR is still off, MR and CM pump c far above its working point, and the helper
+* cannot take over before CM is slewed back. MPDC, 2.5 times MPD, is compared with twice MNQ, so
+* MNCL pulls c down once MPS carries less than 0.2 of MNQ's current. MPO is then held
+* at 0.72 M3, 1.3 times what the sinks need at ss_hot and more elsewhere.
+XMPDC clamp q gated VCC sg13_hv_pmos w=10u l=0.5u ng=10 ; MPD / 0.7
+XMNCS clamp VGN VSS VSS sg13_hv_nmos w=10u l=1u ng=2 ; copy of MNQ
+XMNCL c clamp VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 ; sinks all of MR, 0.5 mA, while QR is off
+XCCL c clamp cap_cmim w=18.3u l=18.3u ; 0.5 pF Miller round MNCL
+
+* HELPER RELEASE
+* MPE keeps MPO off until the supply clears the helper's own headroom (QC's base drop,
+* its Vbe and QR's Vce, near 1.5 V at ss_cold), below which QC starves, c sits at the
+* rail and MPO would hold VMIR up open loop.
 XMDET lowsupply x VCC VCC sg13_hv_pmos w=10u l=0.5u ng=1 ; M3 / 20
 XMCAS lowsupply VCC cdet VSS sg13_hv_nmos w=1u l=1u ng=1 ; takes half of QDET's current
 XMCLAMP VCC VCC cdet VSS sg13_hv_nmos w=1u l=1u ng=1 ; the other half, and keeps QDET out of saturation
