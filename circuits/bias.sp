@@ -90,9 +90,9 @@ XRDET VCC sense VSS rppd w=0.5u l=118.3u b=0 ; RDET + RE = 71.5 kohm, 6.56 R_L: 
 XREDET edet VSS VSS rppd w=0.5u l=19.2u b=0 ; 10 kohm
 XRESENSE esense VSS VSS rppd w=0.5u l=19.2u b=0
 
-* MR sees the core through 25 kohm and its own gate capacitance, so that the core's
-* overshoot at turn-on does not reach the sinks
-XRXS x xslow VSS rppd w=0.5u l=48.1u b=0 ; 25 kohm
+* MR sees the core through RXS and its own gate capacitance, so that the sinks' copy does
+* not overshoot more than the core itself (2.5 %) at turn-on.
+XRXS x xslow VSS rppd w=0.5u l=48.1u b=0 ; 25 kohm, 12.5 kohm let MR overshoot 6.5 % at ss_cold
 
 * GATE LINE OF THE NMOS SINKS
 * The input buffer's sinks are sg13_hv_nmos mirrors of MNR, which a copy of M3 feeds, so
