@@ -48,7 +48,7 @@ XMS3 s d2 VCC VCC sg13_hv_pmos w=40u l=0.5u ng=4 ; 1/5 copy of Q2's current
 XMR c xslow VCC VCC sg13_hv_pmos w=1000u l=0.5u ng=100 ; 5 x M3
 XQC c vbc cr VSS npn13G2 Nx=1 ; cascode, at QR's current
 XQR cr VMIR VSS VSS npn13G2 Nx=1 ; reference for the unit sink
-XRBC VCC vbc VSS rppd w=0.5u l=12.5u b=0 ; 6.5 kohm at MNR / 2, VCC - 0.34 V
+XRBC VCC vbc VSS rppd w=0.5u l=13.5u b=0 ; 7 kohm at MNR / 2, VCC - 0.36 V, QR 0.44 V and QC 0.49 V at ss_cold
 XMNBC vbc VGN VSS VSS sg13_hv_nmos w=10u l=1u ng=2 ; MNR / 2
 XRPD VMIR VSS VSS rppd w=0.5u l=50u b=0 ; 26 kohm bleed keeps MPO on
 XCM c VMIR cap_cmim w=115u l=115u ; 20 pF Miller round QR and QC, helper loop crosses near 25 MHz

@@ -5,31 +5,9 @@
 Vsupply vcc live pwl(0 0 {ramp} {vdd})
 Vlive live 0 0
 Vload vccl vcc 0
-xbias vcc 0 vmir vb_pair bias
+xbias vcc 0 vmir vb_pair vgn bias
 
-* LOAD
-* The pair stand-in and 36 follower units, as in the operating point bench
-xtapp vb_pair tapp 0 rppd w=20u l=1.66u b=0
-xtapn vb_pair tapn 0 rppd w=20u l=1.66u b=0
-xpairp colp tapp emitp 0 npn13G2 Nx=8
-xpairn coln tapn emitn 0 npn13G2 Nx=8
-xrdeg emitp emitn 0 rppd w=10u l=1.66u b=0
-xrcp vccl colp 0 rppd w=8u l=3.58u b=0
-xrcn vccl coln 0 rppd w=8u l=3.58u b=0
-xsinkp emitp vmir 0 0 npn13G2 Nx=6
-xsinkn emitn vmir 0 0 npn13G2 Nx=6
-.subckt loadsink vcc vmir
-xrc vcc top 0 rppd w=8u l=3.58u b=0
-xrd top mid 0 rppd w=10u l=1.66u b=0
-xrx mid col 0 rppd w=8u l=5.9u b=0
-xq col vmir 0 0 npn13G2 Nx=6
-.ends loadsink
-xload1 vccl vmir loadsink
-xload2 vccl vmir loadsink
-xload3 vccl vmir loadsink
-xload4 vccl vmir loadsink
-xload5 vccl vmir loadsink
-xload6 vccl vmir loadsink
+.include $ROOT/benches/blocks/bias_load.inc
 
 * The default trapezoidal method stalls on the HBT thermal nodes during the ramp.
 .options method=gear reltol=1e-4

@@ -4,31 +4,10 @@
 * ngspice's DC sweep does not converge on this block, so the supply rises at
 * 10 mV/us instead, slowly enough that every point is a settled operating point.
 Vsupply vcc 0 pwl(0 0 195u 1.95)
-xbias vcc 0 vmir vb_pair bias
+Vload vccl vcc 0
+xbias vcc 0 vmir vb_pair vgn bias
 
-* LOAD
-* The pair stand-in and 36 follower units, as in the operating point bench
-xtapp vb_pair tapp 0 rppd w=20u l=1.66u b=0
-xtapn vb_pair tapn 0 rppd w=20u l=1.66u b=0
-xpairp colp tapp emitp 0 npn13G2 Nx=8
-xpairn coln tapn emitn 0 npn13G2 Nx=8
-xrdeg emitp emitn 0 rppd w=10u l=1.66u b=0
-xrcp vcc colp 0 rppd w=8u l=3.58u b=0
-xrcn vcc coln 0 rppd w=8u l=3.58u b=0
-xsinkp emitp vmir 0 0 npn13G2 Nx=6
-xsinkn emitn vmir 0 0 npn13G2 Nx=6
-.subckt loadsink vcc vmir
-xrc vcc top 0 rppd w=8u l=3.58u b=0
-xrx top mid 0 rppd w=8u l=5.9u b=0
-xrd mid bottom 0 rppd w=10u l=1.66u b=0
-xq bottom vmir 0 0 npn13G2 Nx=6
-.ends loadsink
-xload1 vcc vmir loadsink
-xload2 vcc vmir loadsink
-xload3 vcc vmir loadsink
-xload4 vcc vmir loadsink
-xload5 vcc vmir loadsink
-xload6 vcc vmir loadsink
+.include $ROOT/benches/blocks/bias_load.inc
 
 * R_L REPLICA
 Vreplica rep 0 1.0
