@@ -48,8 +48,6 @@ XMS3 s d2 VCC VCC sg13_hv_pmos w=40u l=0.5u ng=4 ; 1/5 copy of Q2's current
 XMR c xslow VCC VCC sg13_hv_pmos w=1000u l=0.5u ng=100 ; 5 x M3
 XQC c vbc cr VSS npn13G2 Nx=1 ; cascode, at QR's current
 XQR cr VMIR VSS VSS npn13G2 Nx=1 ; reference for the unit sink
-XRBC VCC vbc VSS rppd w=0.5u l=13.5u b=0 ; 7 kohm at MNR / 2, VCC - 0.36 V, QR 0.44 V and QC 0.49 V at ss_cold
-XMNBC vbc VGN VSS VSS sg13_hv_nmos w=2.5u l=0.5u ng=1 ; MNR / 2
 XRPD VMIR VSS VSS rppd w=0.5u l=50u b=0 ; 26 kohm bleed keeps MPO on
 XCM c VMIR cap_cmim w=115u l=115u ; 20 pF Miller round QR and QC, helper loop crosses near 25 MHz
 XCV VMIR VSS cap_cmim w=81.6u l=81.6u ; 10 pF decoupling of the base line
@@ -78,8 +76,8 @@ XCCL c clamp cap_cmim w=18.3u l=18.3u ; 0.5 pF Miller round MNCL
 * its Vbe and QR's Vce, near 1.5 V at ss_cold), below which QC starves, c sits at the
 * rail and MPO would hold VMIR up open loop.
 XMDET lowsupply x VCC VCC sg13_hv_pmos w=10u l=0.5u ng=1 ; M3 / 20
-XMCAS lowsupply VCC cdet VSS sg13_hv_nmos w=1u l=1u ng=1 ; takes half of QDET's current
-XMCLAMP VCC VCC cdet VSS sg13_hv_nmos w=1u l=1u ng=1 ; the other half, and keeps QDET out of saturation
+XMCAS lowsupply VCC cdet VSS sg13_hv_nmos w=4u l=1u ng=1 ; takes half of QDET's current
+XMCLAMP VCC VCC cdet VSS sg13_hv_nmos w=4u l=1u ng=1 ; the other half, and keeps QDET 0.4 V out of saturation at ss_hot
 XQDET cdet sense edet VSS npn13G2 Nx=1 ; 1:1 with QSENSE, about 10 uA at the release
 XQSENSE sense sense esense VSS npn13G2 Nx=1
 XRDET VCC sense VSS rppd w=0.5u l=118.3u b=0 ; RDET + RE = 71.5 kohm, 6.56 R_L: MPE turns on near Vbe + 0.7 V
@@ -108,7 +106,11 @@ XRGB VGN VSS VSS rppd w=0.5u l=240u b=0 ; 125 kohm, 8 uA
 XCGN VGN VSS cap_cmim w=36.5u l=36.5u ; 2 pF
 
 * VB_PAIR
-XRVB VCC VB_PAIR VSS rppd w=8u l=25.9u b=0 ; 851 ohm x 0.5 mA, VCC - 0.43 V
+* QC's base line vbc taps the same divider at VCC - 0.36 V. A drop of its own from the gate
+* line moved by 0.42 to 0.54 V over the corners, because a short NMOS copy at 1.2 V of Vds
+* does not follow MNR at 0.4 V, and QR saturated at ss_cold.
+XRVB1 VCC vbc VSS rppd w=8u l=21.6u b=0 ; 712 ohm x 0.5 mA, VCC - 0.36 V
+XRVB2 vbc VB_PAIR VSS rppd w=8u l=4.30u b=0 ; 139 ohm, VB_PAIR at VCC - 0.43 V
 XRVX VB_PAIR vbx VSS rppd w=2u l=10.5u b=0 ; 1.4 kohm, keeps the sink's Vce near 0.7 V
 XQVB vbx VMIR VSS VSS npn13G2 Nx=1 ; one unit sink
 XCVB VB_PAIR VCC cap_cmim w=57.7u l=57.7u ; 5 pF, VB_PAIR follows VCC
