@@ -59,16 +59,16 @@ XCV VMIR VSS cap_cmim w=81.6u l=81.6u ; 10 pF decoupling of the base line
 * exceed twice MNQ's current and has none before the core runs.
 XMPS q c VCC VCC sg13_hv_pmos w=100u l=0.5u ng=10 ; wide, so c sits high enough for QC
 XMNQ q VGN VSS VSS sg13_hv_nmos w=10u l=1u ng=2 ; MNR / 2, so MPO is capped at one M3
-XMPE gated lowsupply VCC VCC sg13_hv_pmos w=80u l=0.5u ng=8 ; feeds MPD and MPO alike, so its drop does not move the ratio
-XMPD q q gated VCC sg13_hv_pmos w=7u l=0.5u ng=7
-XMPO mpo q gated VCC sg13_hv_pmos w=14u l=0.5u ng=14 ; 2 x MPD, the sinks need 41 to 51 uA
+XMPE gated lowsupply VCC VCC sg13_hv_pmos w=240u l=0.5u ng=24 ; carries MPO, MPD and MPDC, up to 2.2 M3, with under 0.1 V of drop at ss_cold
+XMPD q q gated VCC sg13_hv_pmos w=28u l=0.5u ng=7 ; 4 um fingers, so q stays high enough for MNQ
+XMPO mpo q gated VCC sg13_hv_pmos w=56u l=0.5u ng=14 ; 2 x MPD, the sinks need 41 to 51 uA
 
 * LIMIT ON C
 * While QR is still off, MR and CM pump c far above its working point, and the helper
 * cannot take over before CM is slewed back. MPDC, 2.5 times MPD, is compared with twice MNQ, so
 * MNCL pulls c down once MPS carries less than 0.2 of MNQ's current. MPO is then held
 * at 0.72 M3, 1.3 times what the sinks need at ss_hot and more elsewhere.
-XMPDC clamp q gated VCC sg13_hv_pmos w=10u l=0.5u ng=10 ; MPD / 0.7
+XMPDC clamp q gated VCC sg13_hv_pmos w=40u l=0.5u ng=10 ; MPD / 0.7
 XMNCS clamp VGN VSS VSS sg13_hv_nmos w=10u l=1u ng=2 ; copy of MNQ
 XMNCL c clamp VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 ; sinks all of MR, 0.5 mA, while QR is off
 XCCL c clamp cap_cmim w=18.3u l=18.3u ; 0.5 pF Miller round MNCL
