@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 BENCHES := sparam quadrature drive p1db powerup model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated check-generated test unit tt blocks review supply-sweep forced-states crossings noise clean layout layout-report picture model datasheet-tables \
+.PHONY: all generated check-generated test unit tt blocks review supply-sweep forced-states powerup-mismatch crossings noise clean layout layout-report picture model datasheet-tables \
 	model-fits sweep-frequency sweep-drive sweep-compare sweep-plots
 
 all: generated
@@ -114,6 +114,16 @@ forced-states: layout-report
 	    grep '^forced' build/blocks/forced/$$corner.$$state.log | sed "s/^/$$corner /"; \
 	    [ "$$(grep -c 'within 5 % = 1,' build/blocks/forced/$$corner.$$state.log)" = 2 ] || status=1; \
 	done; done; exit $$status
+
+# Both supply ramps over the mismatch samples at ss_cold: every sample must come up live and
+# within the peak, live, settling and ripple rows
+MISMATCH_SAMPLES := 30
+MISMATCH_JOBS ?= 2
+powerup-mismatch: check-generated layout model
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) powerup powerup_slow --corner ss_cold --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/powerup-mismatch || status=1; \
+	$(TCLSH) measure/powerup_mismatch.tcl build/powerup-mismatch $(CONFIG) ss_cold $(MISMATCH_SAMPLES) || status=1; \
+	exit $$status
 
 # The four crossings that the signed-off corners leave out, whole circuit and input buffer
 crossings: layout-report
