@@ -117,6 +117,85 @@ Power-up bench
 * Settling at ss_cold rose from 200 to 418 ns, within the specification's 1000 ns, because
   the sinks now wait for the reference instead of running ahead of it.
 
+Helper windup at power-up
+-------------------------
+
+The 15.2 % peak at ss_cold was not a matter of sizes. Probes inside the bias on the 100 ns
+ramp showed integrator windup: while QR was still off, MR and CM pumped c to 1.28 V against its
+final 0.93 V, MPO ran at 124 uA where the sinks need 63 uA, and CM then had to be slewed back
+by QR running above MR, which held VMIR high for about 100 ns. With the pair and pre-EF sinks
+moved onto the NMOS gate line, VMIR carries 13 units instead of 48, and the first cut of that
+change alone read 3.97 % at ss_cold with the windup still in place.
+
+* MPO now mirrors MPD, which carries what MPS leaves of MNQ's current, a copy of the gate line.
+  MPO can never exceed twice MNQ's current, and it has none before the core runs, so the limit
+  is set by the reference and never gated on QR.
+* MPDC, a copy of MPD, is compared with a copy of MNQ. Once MPS carries under a fifth of MNQ's
+  current, MNCL pulls c down, which is a one-sided upper limit on c at 1.3 times the MPO current
+  that the sinks need at ss_hot. Below that working point nothing acts, so the dead state that
+  a limit released by QR could hold does not arise.
+* RXS stays at 25 kohm: 12.5 kohm let MR overshoot 6.5 % at ss_cold against the core's own
+  2.5 %.
+* QC held QR at VB_PAIR - Vbe, the pair sinks' Vce, and with VB_PAIR 80 mV lower QR sat at
+  0.36 V at ss_cold. QC's base first hung from its own resistor and an NMOS copy of the gate
+  line, but a short NMOS at 1.2 V of Vds does not follow MNR at 0.4 V, the drop moved from 0.42
+  to 0.54 V over the corners, and QR fell to 0.26 V at ss_cold (``drive`` at the five corners on
+  the merged tree before commit 3196a2d). QC's base now taps the VB_PAIR divider at VCC - 0.36 V,
+  from the same flat unit current, and QR keeps 0.44 V at ss_cold.
+* QDET sat at 0.386 V at ss_hot once its emitter resistor was in place, so MCAS and MCLAMP are
+  four times wider, which lifts its collector without moving the release (both share QDET's
+  current in the same ratio).
+* MPD runs on 4 um fingers and MPE is three times wider, so that q and the limit hold in every
+  mismatch sample at ss_cold.
+
+.. list-table:: Power-up and loop figures at commit b6a5857 (``powerup``, ``loopgain_core``, ``loopgain_helper`` and ``drive`` with ``signoff sim`` at the five corners)
+   :header-rows: 1
+
+   * - corner
+     - settling (ns)
+     - peak current, 100 ns ramp
+     - peak VMIR, 100 ns ramp
+     - core loop margin (deg)
+     - helper loop margin (deg)
+     - least HBT Vce (V)
+   * - tt
+     - 144
+     - 0.78 %
+     - 1.0 mV
+     - 78.2
+     - 78.0
+     - 0.452
+   * - ss_cold
+     - 407
+     - 2.05 %
+     - 3.1 mV
+     - 79.6
+     - 76.7
+     - 0.435
+   * - ss_hot
+     - 240
+     - 0.70 %
+     - 1.3 mV
+     - 78.1
+     - 80.6
+     - 0.435
+   * - ff_cold
+     - 121
+     - 0 %
+     - 0 mV
+     - 78.2
+     - 76.1
+     - 0.483
+   * - ff_hot
+     - 142
+     - 0 %
+     - 0 mV
+     - 76.7
+     - 77.8
+     - 0.407
+
+``powerup_idd_peak`` is met at every corner, 2.05 % at worst against 10 %.
+
 Bias
 ----
 
