@@ -147,3 +147,43 @@ the first cut, and worked cases by hand (E1 to E5).
      - ``quad_core`` is drawn by ``layout/quad_core.py`` (see the layout note), with its own configuration (DRC, LVS, one row), and every whole-circuit row simulates its extracted netlist.
      - ``signoff run`` of ``make test`` at commit ca8d6a4 (third cut, layout of c4cd5f6, outputs leaving in pairs crossed on the follower outputs): DRC clean, LVS match (40 devices, 9 ports), 202 fF of extracted wiring, and the core's own phase error 0.63 to 0.65 degrees over the five corners. Every whole-circuit row simulates the extracted core with the bias and input buffer as schematics. The extraction budget is missed on the stage nodes and inputs, and the core is not yet drawn as unit arrays with mirror symmetry (layout note, ``signoff/pending``).
 
+
+Third round
+-----------
+
+The drawn core, the model and the datasheet were read as a design review reads them, with
+benches rerun at one corner each and probes inside the blocks (F1 to F7), and a fresh
+reviewer read the revised plan (G1 to G5). The rows below are those that the pair's headroom,
+the helper's windup and the model's fit close. F1, F2, F4, G3, G4 and G5 concern the unit
+arrays and the driver sinks and stand in ``signoff/pending`` (``layout_arrays``,
+``layout_budget``) until the core is redrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it showed
+   * - F3, G1
+     - The 100 ns ramp's supply current peaked 15.2 % above its final value at ss_cold, against 10 %, through windup of the helper's integrator while QR was still off. A limit released by QR could hold a dead state.
+     - medium
+     - MPO mirrors what MPS leaves of MNQ, a copy of the gate line, so it is capped by the reference. A comparator of MPD's copy against MNQ's pulls c down once MPS falls under a fifth of MNQ's current, a one-sided limit never gated on QR. RXS stays at 25 kohm for the core's own overshoot.
+     - ``powerup``, ``loopgain_core`` and ``loopgain_helper`` at the five corners (``signoff sim`` at commit b6a5857): peak 2.05 % at ss_cold, 0.78 % at tt, settling 407 ns at worst, phase margins 76.7 to 79.6 degrees (core) and 76.1 to 80.6 degrees (helper). ``make powerup-mismatch`` runs both ramps over the 30 samples at ss_cold, see the design notes. ``make supply-sweep`` and ``make forced-states`` were not rerun on this circuit.
+   * - F5, G2
+     - At a 0 dBm LO the pair dipped to 0.328 V of Vce (ff_hot) and its sinks to 0.389 V (ss_cold), below the card's 0.4 V, and no row held the floor.
+     - medium
+     - The pair's sinks and the pre-EFs' sinks are sg13_hv_nmos mirrors of a 0.5 um unit, whose reference sits at the pair sinks' own Vds through a replica npn, VB_PAIR is 80 mV lower, and QC's base taps the VB_PAIR divider so that QR keeps its Vce. Project row ``vce_floor`` on the least HBT Vce at DC and over the 0 dBm cycle at 1.5, 3 and 6 GHz, and ``p1db`` prints the least Vce at the P1dB drive.
+     - ``drive`` at the five corners (commit b6a5857): least Vce 0.407 V (the pair, ff_hot, 3 GHz). ``sparam`` and ``p1db`` at the five corners (commit 3196a2d): gain -3.36 dB at ss_hot against the aim of -3.0 dB (``gain_aim`` in pending, three attempts in the design notes), P1dB 0.54 dBm at ss_cold. At the P1dB drive the pair reaches 0.33 V (ff_hot) and 0.38 V (tt), printed and not held.
+   * - F6
+     - Eight model parameters were fitted at 3 GHz, where the model's row compares it with the transistors, so the row nearly restated the fit.
+     - medium
+     - Every parameter comes from block runs at 1.5 and 6 GHz or at DC, and project row ``model_gain_band`` holds the model's gain against the transistors over 1.5 to 6 GHz at every corner.
+     - Model bench at the five corners (``signoff sim`` at commit 3196a2d): ``model_gain`` 0.10 dB at worst (ff_cold), ``model_gain_band`` 0.11 dB at worst (ff_cold), ``model_gain_min`` -3.32 dB (ss_hot). The planted fault ``model_rc_halved`` still fails ``model_gain_min`` (-8.66 dB at ss_hot on the fit's branch).
+   * - F7
+     - ``passives_mismatch`` stood in the configuration with no row, so CI never ran it. ``signoff sim --schematic`` stopped on the nodeset of the whole-circuit decks. ``make tt`` in a fresh clone stopped when PDK_ROOT was not set. The README copied figures by hand.
+     - low
+     - Rows ``passives_rppd_mismatch`` and ``passives_cmim_mismatch`` hold the sigma of each difference above half the kit's coefficients. The nodeset writes the core HBTs' thermal nodes under both netlists' names as plain numbers, which ngspice only warns about where a node is missing. The Makefile exports PDK_ROOT and a missing kit stops make and the tools with the path looked for. The README points to the generated tables.
+     - ``passives_mismatch`` with 30 samples at tt (commit fc743fe): 0.84 % and 0.114 %. All ten whole-circuit benches at ss_hot under ``--schematic`` (commit e027877); the model bench reads the extracted core's nodes and stops there with a named vector. ``tests/corners.test`` covers the missing kit.
