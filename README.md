@@ -11,7 +11,7 @@ gates. It runs from one 1.71 to 1.89 V supply over -40 to 85 C.
 LOP ----->| 100R tapped     degenerated    Rc     AC         pre-EF    |--AC--> ppf --> driver (I) --> IP, IN
 LON ----->| termination --> npn pair ----> loads --> coupling --> x2   |                driver (Q) --> QP, QN
           +------------------------------------------------------------+
-bias: flat reference current, npn mirror base line VMIR to every sink, VB_PAIR about 0.35 V below VCC
+bias: flat reference current, NMOS gate line VGN to the buffer's sinks, npn base line VMIR to the drivers' sinks, VB_PAIR about 0.43 V below VCC
 ```
 
 Q lags I by 90 degrees. The LO inputs sit at VB_PAIR through the termination's centre tap, so the LO
@@ -44,6 +44,7 @@ Other targets, run outside CI:
 | `make crossings` | the whole circuit's `sparam`, `drive` and `p1db` benches and the buffer's compression bench at x_slow_hv, x_fast_lv, x_rc_hi and x_rc_lo |
 | `make supply-sweep` | the supply from 0 to 1.95 V and back at the five corners, with every snap and the hysteresis |
 | `make forced-states` | starts from a dead base line and from the helper held off, at 1.71 and 1.89 V at the five corners |
+| `make powerup-mismatch` | the 100 ns and 1 ms supply ramps over the 30 mismatch samples at ss_cold, each sample held to the power-up rows |
 | `make review` | block benches of the input buffer and the PPF |
 | `make model` | compiles `model/wakquad.va` into `build/wakquad.osdi` (`make test` does this too) |
 | `make datasheet-tables RUN=FOLDER` | writes `doc/datasheet_tables.rst` from a whole sign-off run in the clean clone FOLDER |
