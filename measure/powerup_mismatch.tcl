@@ -1,8 +1,7 @@
-# Both power-up ramps over the mismatch samples at one corner: every sample must be live and
-# within the peak, live, settling and ripple rows of the configuration and the file it
-# includes. Prints the worst sample of each figure.
-# usage: tclsh measure/powerup_mismatch.tcl RUNDIR CONFIG CORNER SAMPLES
-
+if {[llength $argv] != 4} {
+    puts stderr "usage: tclsh measure/powerup_mismatch.tcl RUNDIR CONFIG CORNER SAMPLES"
+    exit 2
+}
 lassign $argv folder config corner expected
 set rows {
     powerup_alive powerup_live powerup_idd_peak powerup_vmir_peak startup stability
