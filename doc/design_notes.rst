@@ -196,6 +196,13 @@ change alone read 3.97 % at ss_cold with the windup still in place.
 
 ``powerup_idd_peak`` is met at every corner, 2.05 % at worst against 10 %.
 
+Both ramps over the 30 mismatch samples at ss_cold (``make powerup-mismatch`` at commit
+b6a5857, 9 min 53 s with six jobs) keep every sample live and within every power-up row. The
+worst samples are 20.7 mA of live supply current (sample 7), 3.04 % and 3.87 mV of peak on the
+100 ns ramp (sample 20), 8.88 % and 3.15 mV of peak on the 1 ms ramp (sample 1), 446 ns of
+settling (sample 1) and 0.0003 % from the live op point (sample 24). The 1 ms ramp's 8.88 % is
+the closest to its row, against 2.36 % for the nominal devices.
+
 Bias
 ----
 
