@@ -12,7 +12,7 @@ XTN1 tapn LON VSS rppd w=20u l=1.66u b=0
 * PAIR
 XQP coln tapp emitp VSS npn13G2 Nx=8 ; r' near 13 ohm at 3 mA
 XQN colp tapn emitn VSS npn13G2 Nx=8
-XRDEG emitp emitn VSS rppd w=10u l=2.115u b=0 ; 62 ohm, 50 in the plan, spent on the third harmonic at 0 dBm
+XRDEG emitp emitn VSS rppd w=10u l=2.115u b=0 ; 62 ohm, above 50 to lower the third harmonic at 0 dBm
 XSINKP emitp VGN VSS VSS sg13_hv_nmos w=150u l=0.5u ng=30 ; 3 mA, 30 units of MNR, short for 50 fF
 XSINKN emitn VGN VSS VSS sg13_hv_nmos w=150u l=0.5u ng=30
 XRCP VCC colp VSS rppd w=7.15u l=3.58u b=0 ; 140 ohm, 0.42 V drop
