@@ -356,6 +356,17 @@ The first run, at commit ef3a22c before the detector's emitter resistors, gave t
 figures within 2 mV and 3 ns, with a second small snap up at ss_hot (2 mA at 1.485 V).
 The slowest return is from the dead base line, where the sinks wait for the reference.
 
+With the NMOS gate line and the helper's limit (``make supply-sweep`` and ``make forced-states``
+at commit 94939ec) every snap still lies below 1.71 V, the highest at 1.583 V up and 1.580 V
+down (ss_cold), and up and down differ by at most 0.06 % of the current over 1.71 to 1.95 V.
+Each corner now snaps twice on the way up: the gate line turns the buffer's sinks on with the
+core, near 0.95 to 1.22 V, and the helper's release follows near 1.39 to 1.58 V. Of the 20
+forced starts, 19 end within 0.0004 % of the live op point, the slowest 783 ns after release
+(the dead base line at ss_cold). The helper case at ff_hot and 1.89 V stops at 25 ns with
+"Timestep too small" on a driver sink. That case pulls q to 0 V through 10 ohm, and q is now
+the gate of the diode MPD, so the pull forces milliamperes through MPE and MPD, a state that
+the new helper cannot reach on its own. It stands in ``signoff/pending`` as a listed miss.
+
 Gain margin
 -----------
 
