@@ -575,6 +575,13 @@ ca8d6a4). The third cut's output pairs add 10 to 12 fF of route to each follower
 raises the standard deviation at ss_hot from 0.75 to 0.80 degrees (the same wiring as plain
 load on the second cut's bench).
 
+With the buffer's sinks on NMOS mirrors the mismatch row reads -1.90 to +1.45 degrees at ss_hot,
+against -2.63 to +2.24 degrees before (``signoff run`` of ``.ci/run`` at commit be8b0c1). The
+six HBT sinks of the buffer no longer draw areas, which shifts every later draw, so the samples
+of the two runs are not paired and the narrower spread is not credited to the change. The
+driver sinks and followers, which the design notes above show to dominate the spread, are
+unchanged.
+
 The nodeset named the core's nets as the extracted netlist does, and on the schematic core
 ngspice stopped with a syntax error at the first ``.nodeset`` of a driver HBT's inner node
 (``xdut.xcore.xdriver_i_xqfn.s1``). A scratch deck shows the rule: ngspice 45 only warns about

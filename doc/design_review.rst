@@ -171,7 +171,7 @@ arrays and the driver sinks and stand in ``signoff/pending`` (``layout_arrays``,
      - The 100 ns ramp's supply current peaked 15.2 % above its final value at ss_cold, against 10 %, through windup of the helper's integrator while QR was still off. A limit released by QR could hold a dead state.
      - medium
      - MPO mirrors what MPS leaves of MNQ, a copy of the gate line, so it is capped by the reference. A comparator of MPD's copy against MNQ's pulls c down once MPS falls under a fifth of MNQ's current, a one-sided limit never gated on QR. RXS stays at 25 kohm for the core's own overshoot.
-     - ``powerup``, ``loopgain_core`` and ``loopgain_helper`` at the five corners (``signoff sim`` at commit b6a5857): peak 2.05 % at ss_cold, 0.78 % at tt, settling 407 ns at worst, phase margins 76.7 to 79.6 degrees (core) and 76.1 to 80.6 degrees (helper). ``make powerup-mismatch`` runs both ramps over the 30 samples at ss_cold, see the design notes. ``make supply-sweep`` and ``make forced-states`` were not rerun on this circuit.
+     - ``powerup``, ``loopgain_core`` and ``loopgain_helper`` at the five corners (``signoff sim`` at commit b6a5857): peak 2.05 % at ss_cold, 0.78 % at tt, settling 407 ns at worst, phase margins 76.7 to 79.6 degrees (core) and 76.1 to 80.6 degrees (helper). ``make powerup-mismatch`` (commit b6a5857): all 30 ss_cold samples live and within every power-up row, worst 3.04 % on the 100 ns ramp and 8.88 % on the 1 ms ramp. ``make supply-sweep`` (commit 94939ec): every snap below 1.71 V, the highest 1.583 V. ``make forced-states`` (commit 94939ec): 19 of 20 starts end within 0.0004 %, and the helper case at ff_hot and 1.89 V stops in the simulator (listed in pending).
    * - F5, G2
      - At a 0 dBm LO the pair dipped to 0.328 V of Vce (ff_hot) and its sinks to 0.389 V (ss_cold), below the card's 0.4 V, and no row held the floor.
      - medium
