@@ -194,6 +194,20 @@ change alone read 3.97 % at ss_cold with the windup still in place.
      - 77.8
      - 0.407
 
+Failures met on the way, all on the 100 ns ramp at ss_cold in working copies of the helper's
+branch:
+
+* The cap on MPO from MPD without any limit on c still read 5.2 %.
+* A comparator fed from a diode-loaded copy of MPS acted late and relaxed, 0.9 % but 489 ns
+  of settling.
+* A threshold at 0.9 of MNQ's current was eaten by the drain-voltage offsets, 3.1 %.
+* With MPD on narrow fingers and a narrow MPE, q starved in the mismatch samples and the limit
+  never acted, so sample 22 settled in 1194 ns and sample 17 peaked 2.0 %. MPD now has 4 um
+  fingers and MPE is three times wider.
+* The limit holds MPO at 1.16 times the sinks' need at ss_hot (59 to 67 uA against 41 to
+  51 uA over the corners), short of the 1.3 asked for. A threshold of 0.75 in place of 0.7
+  would bring it near 1.25 and has not been run.
+
 ``powerup_idd_peak`` is met at every corner, 2.05 % at worst against 10 %.
 
 Both ramps over the 30 mismatch samples at ss_cold (``make powerup-mismatch`` at commit
