@@ -204,8 +204,8 @@ branch:
 * With MPD on narrow fingers and a narrow MPE, q starved in the mismatch samples and the limit
   never acted, so sample 22 settled in 1194 ns and sample 17 peaked 2.0 %. MPD now has 4 um
   fingers and MPE is three times wider.
-* The limit holds MPO at 1.16 times the sinks' need at ss_hot (59 to 67 uA against 41 to
-  51 uA over the corners), short of the 1.3 asked for. A threshold of 0.75 in place of 0.7
+* On the helper's branch the limit held MPO at 1.16 times the sinks' need at ss_hot (59 to 67 uA against 41 to
+  51 uA over the corners), short of the 1.3 asked for, and the merged circuit was not measured for it. A threshold of 0.75 in place of 0.7
   would bring it near 1.25 and has not been run.
 
 ``powerup_idd_peak`` is met at every corner, 2.05 % at worst against 10 %.
