@@ -132,9 +132,10 @@ powerup-mismatch: check-generated layout model
 	$(TCLSH) measure/powerup_mismatch.tcl build/powerup-mismatch $(CONFIG) ss_cold $(MISMATCH_SAMPLES) || status=1; \
 	exit $$status
 
-# The four crossings that the signed-off corners leave out, whole circuit and input buffer
-crossings: layout-report
-	$(TCLSH) tools/crossings.tcl
+# The whole IP at the crossings that the signed-off corners leave out, held to the same rows
+CROSSINGS := crossings/wakquad-crossings.toml
+crossings: check-generated layout model
+	$(SIGNOFF) run $(CROSSINGS) --only spec -j $(JOBS)
 
 # Additive noise at 3 GHz from .noise at the op point, against the carrier at a 0 dBm LO,
 # at each corner; the figures go to doc/noise.csv

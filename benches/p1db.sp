@@ -27,7 +27,7 @@ alter rlo_n = 50
 * 15 NS TO SETTLE, THEN 30 PERIODS AT 64 POINTS A PERIOD, FOR EACH LEVEL
 * Every level keeps its HBT probes, because the level nearest above the compression
 * point is known only once the sweep is done.
-foreach level -10 -6 -3 -1 0 1 2 3 4 5 6 7 8
+foreach level -20 -10 -6 -3 -1 0 1 2 3 4 5 6 7 8
   alterparam pin_dbm = $level
   reset
   tran 2.604167p 20n 15n 2.604167p

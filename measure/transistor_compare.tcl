@@ -13,7 +13,7 @@ set failed {}
 
 # The levels of the p1db bench, so that both P1dB figures take their small-signal gain
 # at the same drive, and the model row's limit for every gain
-set levels {-10 -6 -3 -1 0 1 2 3 4 5 6 7 8}
+set levels {-20 -10 -6 -3 -1 0 1 2 3 4 5 6 7 8}
 set gain_limit 0.5
 
 # The drive row's limit, read from the configuration

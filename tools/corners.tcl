@@ -1,15 +1,19 @@
 namespace eval corners {
-    # The five signed-off corners repeat the locked limits, and the four crossings follow
+    # The five signed-off corners repeat the locked limits, and the crossings repeat
+    # crossings/wakquad-crossings.toml
     variable table {
-        tt        {mos tt res typ cap typ hbt typ vdd 1.8  temp 27}
-        ss_cold   {mos ss res wcs cap wcs hbt wcs vdd 1.71 temp -40}
-        ss_hot    {mos ss res wcs cap wcs hbt wcs vdd 1.71 temp 85}
-        ff_cold   {mos ff res bcs cap bcs hbt bcs vdd 1.89 temp -40}
-        ff_hot    {mos ff res bcs cap bcs hbt bcs vdd 1.89 temp 85}
-        x_slow_hv {mos ss res wcs cap wcs hbt wcs vdd 1.89 temp -40}
-        x_fast_lv {mos ff res bcs cap bcs hbt bcs vdd 1.71 temp 85}
-        x_rc_hi   {mos ff res wcs cap wcs hbt bcs vdd 1.89 temp 85}
-        x_rc_lo   {mos ss res bcs cap bcs hbt wcs vdd 1.71 temp -40}
+        tt             {mos tt res typ cap typ hbt typ vdd 1.8  temp 27}
+        ss_cold        {mos ss res wcs cap wcs hbt wcs vdd 1.71 temp -40}
+        ss_hot         {mos ss res wcs cap wcs hbt wcs vdd 1.71 temp 85}
+        ff_cold        {mos ff res bcs cap bcs hbt bcs vdd 1.89 temp -40}
+        ff_hot         {mos ff res bcs cap bcs hbt bcs vdd 1.89 temp 85}
+        x_slow_hv      {mos ss res wcs cap wcs hbt wcs vdd 1.89 temp -40}
+        x_fast_lv      {mos ff res bcs cap bcs hbt bcs vdd 1.71 temp 85}
+        x_rc_hi        {mos ff res wcs cap wcs hbt bcs vdd 1.89 temp 85}
+        x_rc_hi_cold   {mos ff res wcs cap wcs hbt bcs vdd 1.71 temp -40}
+        x_rc_lo        {mos ss res bcs cap bcs hbt wcs vdd 1.71 temp -40}
+        x_rc_lo_hot    {mos ss res bcs cap bcs hbt wcs vdd 1.71 temp 85}
+        x_rc_lo_hot_hv {mos ss res bcs cap bcs hbt wcs vdd 1.89 temp 85}
     }
 }
 

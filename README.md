@@ -41,7 +41,7 @@ Other targets, run outside CI:
 | `make layout` | draws the core into `build/gds/quad_core.gds` |
 | `make layout-report` | extracts the core and prints each PPF net's capacitance against the extraction budget |
 | `make picture` | redraws `doc/quad_core.png` from the GDS |
-| `make crossings` | the whole circuit's `sparam`, `drive` and `p1db` benches and the buffer's compression bench at x_slow_hv, x_fast_lv, x_rc_hi and x_rc_lo |
+| `make crossings` | `signoff run` of the spec rows on `crossings/wakquad-crossings.toml`, the whole IP at the five corners and seven crossings of process, passives, supply and temperature |
 | `make supply-sweep` | the supply from 0 to 1.95 V and back at the five corners, with every snap and the hysteresis |
 | `make forced-states` | starts from a dead base line and from the helper held off, at 1.71 and 1.89 V at the five corners |
 | `make powerup-mismatch` | the 100 ns and 1 ms supply ramps over the 30 mismatch samples at ss_cold, each sample held to the power-up rows |
@@ -79,7 +79,8 @@ The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 | benches/ | the signoff benches (plain ngspice decks), their shared fixtures, `model/` with the model bench's block runs and command, `sweeps/` with the model sweeps' decks, and `blocks/` with the block benches run outside CI |
 | measure/ | Tcl scripts that turn each bench's tables into figures |
 | model/ | the Verilog-A model of the whole IP and the fit of its parameters |
-| tools/ | the corner table, the block-bench runner, the sweep runner and plot script, the crossings run, the generators of `benches/hbt_probes.inc` and `benches/nodeset.inc`, and the datasheet tables' generator |
-| signoff/ | the locked limits, the configuration and the pending list |
+| tools/ | the corner table, the block-bench runner, the sweep runner and plot script, the generators of `benches/hbt_probes.inc` and `benches/nodeset.inc`, and the datasheet tables' generator |
+| signoff/ | the locked limits, the configurations that CI runs and the pending list |
+| crossings/ | the configuration that adds the crossings to `signoff/wakquad.toml`, run by `make crossings` outside CI |
 | tests/ | measurement tests, their cases, and the planted faults |
 | doc/ | the datasheet, design notes, the design review, the layout note with its picture, and the model sweeps with their tables and pictures in `doc/sweeps/` |
