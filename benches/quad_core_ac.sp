@@ -7,8 +7,8 @@ Vlop lop 0 dc 0 ac 0.5
 Vlon lon 0 dc 0 ac -0.5
 Rsp lop emp 10
 Rsn lon emn 10
-XCP emp inp cap_cmim w=63.2u l=63.2u
-XCN emn inn cap_cmim w=63.2u l=63.2u
+XCP emp inp cap_cmim w=81.6u l=81.6u
+XCN emn inn cap_cmim w=81.6u l=81.6u
 XRBP vcc inp 0 rppd w=1u l=19.1u b=0 ; the buffer's XRPP, 5 kohm
 XRBN vcc inn 0 rppd w=1u l=19.1u b=0
 

@@ -22,18 +22,18 @@ XRCN VCC coln VSS rppd w=7.15u l=3.58u b=0
 * Bottom plates sit on the collectors, where the plate load costs less.
 XCCP basep colp cap_cmim w=36.5u l=36.5u ; 2 pF
 XCCN basen coln cap_cmim w=36.5u l=36.5u
-XRBP VCC basep VSS rppd w=1u l=17.4u b=0 ; 4.6 kohm, 15 to 110 mV of base current drop
+XRBP VCC basep VSS rppd w=1u l=17.4u b=0 ; 4.6 kohm, 14 to 125 mV of base current drop
 XRBN VCC basen VSS rppd w=1u l=17.4u b=0
 
 * PRE-EFS
-XEFP VCC basep efp VSS npn13G2 Nx=6 ; 1 mA per emitter at rest, under 2 mA at the peak
-XEFN VCC basen efn VSS npn13G2 Nx=6
-XEFSP efp VGN VSS VSS sg13_hv_nmos w=280u l=0.5u ng=56 ; 56 units, 6 mA at the emitter's 0.35 V more Vds
-XEFSN efn VGN VSS VSS sg13_hv_nmos w=280u l=0.5u ng=56
+XEFP VCC basep efp VSS npn13G2 Nx=10 ; 0.73 mA per emitter, near peak fT, for a low output impedance at 6 GHz
+XEFN VCC basen efn VSS npn13G2 Nx=10
+XEFSP efp VGN VSS VSS sg13_hv_nmos w=350u l=0.5u ng=70 ; 70 units, 7.3 mA at tt, so the follower keeps current at the 0 dBm trough
+XEFSN efn VGN VSS VSS sg13_hv_nmos w=350u l=0.5u ng=70
 
 * PPF INPUT COUPLING AND BIAS
-XCPP OUTP efp cap_cmim w=63.2u l=63.2u ; 6 pF
-XCPN OUTN efn cap_cmim w=63.2u l=63.2u
+XCPP OUTP efp cap_cmim w=81.6u l=81.6u ; 10 pF, 2.7 ohm at 6 GHz
+XCPN OUTN efn cap_cmim w=81.6u l=81.6u
 XRPP VCC OUTP VSS rppd w=1u l=19.1u b=0 ; 5 kohm
 XRPN VCC OUTN VSS rppd w=1u l=19.1u b=0
 
@@ -43,8 +43,8 @@ XWCP colp VSS cparasitic c=20f
 XWCN coln VSS cparasitic c=20f
 XWBP basep VSS cparasitic c=10f
 XWBN basen VSS cparasitic c=10f
-XWEP efp VSS cparasitic c=40f
-XWEN efn VSS cparasitic c=40f
+XWEP efp VSS cparasitic c=65f ; 57 fF of it is XCPP's bottom plate
+XWEN efn VSS cparasitic c=65f
 XWOP OUTP VSS cparasitic c=10f
 XWON OUTN VSS cparasitic c=10f
 .ends input_buffer

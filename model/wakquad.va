@@ -52,8 +52,8 @@ module wakquad(LOP, LON, IP, IN, QP, QN, VCC, VSS);
     // PRE-EFS
     parameter real a_pre = 0.95 from (0:inf);    // gain from the collector swing
     parameter real r_pre = 15 from (0:inf);      // ohm
-    parameter real i_pre = 6m from (0:inf);      // A, each sink
-    parameter real c_pre = 6p from (0:inf);      // F, series into the PPF
+    parameter real i_pre = 7.3m from (0:inf);    // A, each sink
+    parameter real c_pre = 10p from (0:inf);     // F, series into the PPF
     parameter real r_pbias = 5k from (0:inf);    // ohm, PPF input bias
     parameter real v_pdrop = 0.03;               // V, PPF input's DC below VCC
     parameter real c_in = 0 from [0:inf);        // F, each PPF input to VSS

@@ -4,14 +4,14 @@ PPF and drivers, 6 GHz transient at full swing
 .param frequency=6e9 amplitude=0.25
 
 * SOURCE AND BUFFER STAND-IN
-* The LO is ramped in over 1 ns to keep the 6 pF couplings from taking a step.
+* The LO is ramped in over 1 ns to keep the 10 pF couplings from taking a step.
 VCC vcc 0 {vdd}
 BLOP lop 0 v = amplitude * sin(2 * pi * frequency * time) * min(time / 1n, 1)
 BLON lon 0 v = -amplitude * sin(2 * pi * frequency * time) * min(time / 1n, 1)
 RSP lop emp 10
 RSN lon emn 10
-CCP emp inp 6p
-CCN emn inn 6p
+CCP emp inp 10p
+CCN emn inn 10p
 RBP vcc inp 5k
 RBN vcc inn 5k
 

@@ -8,8 +8,8 @@ VLOP lop 0 dc 0 ac 0.5
 VLON lon 0 dc 0 ac -0.5
 RSP lop emp 10
 RSN lon emn 10
-CCP emp inp 6p
-CCN emn inn 6p
+CCP emp inp 10p
+CCN emn inn 10p
 RBP vcc inp 5k
 RBN vcc inn 5k
 
