@@ -494,6 +494,81 @@ the collector swing or from the stages after the pair. These attempts were made:
 The best figure is -3.36 dB at ss_hot (commit ae69152). The pre-EFs lose 1.5 dB at 6 GHz
 there, so the next gain is likely in the pre-EFs and their load.
 
+Crossings of passives against transistors
+-----------------------------------------
+
+``make crossings`` runs the spec rows through signoff on ``crossings/wakquad-crossings.toml``,
+which adds seven crossings of process, passives, supply and temperature to the five
+signed-off corners. Its first run (commit 7d0d0b2) missed two binding rows, both at 6 GHz.
+
+* Gain read -4.15 dB at x_rc_lo_hot_hv (ss transistors, bcs passives, 85 C, 1.89 V) and
+  -4.12 dB at x_rc_lo_hot (the same at 1.71 V). The termination's four rppd give 91 ohm at
+  bcs, so 0.42 dB less of the source's voltage reaches the pins, where ss_hot, with wcs
+  resistors, gets 0.33 dB more. From the pins to the outputs both corners lose 3.68 dB.
+* Input P1dB read -0.29 dBm at x_rc_hi_cold (ff transistors, wcs passives, -40 C, 1.71 V).
+  At 0 dBm the pair's collector swing was 0.60 dB compressed, the pre-EFs added 0.39 dB and
+  the drivers 0.09 dB. The pre-EF's current fell to 0.11 mA on the falling edge. Its sinks
+  follow 1/R, its load at the PPF's input follows the wcs capacitors, and the gain is about
+  1 dB above that of ff_cold.
+
+P1dB is now taken against the gain at -20 dBm, the first level of the p1db bench. Against the
+former -10 dBm reference this reads 0.13 to 0.15 dB lower with no change to the circuit
+(1.10 against 1.24 dBm at tt, 0.40 against 0.54 dBm at ss_cold).
+
+We worked on copies of that run's sparam and p1db decks with the input buffer edited, and the
+p1db levels cut to -20, -3, -1, 0, 1 and 2 dBm:
+
+* VB_PAIR 36 mV higher, which gives the pair's sinks that much more Vds at -40 C, left P1dB at
+  x_rc_hi_cold at -0.28 dBm. The pair clips on its current, not on its sinks. Its clip level at
+  the input goes with I_q R_deg over the tap and its gain with R_C over R_deg, so with I_q R_C
+  fixed by the pair's Vce at ff_hot, gain taken at the pair costs P1dB one for one. The gain
+  had to come from the stages after the collectors, and P1dB from the pre-EFs' current.
+* Pre-EF sinks from 56 to 66 units: P1dB +0.43 dB at x_rc_hi_cold and +0.26 dB at tt, gain
+  -0.02 dB from the larger drain capacitance, supply current +2.1 mA.
+* Pre-EFs at Nx=8 in place of Nx=6: gain +0.14 dB at x_rc_lo_hot_hv, P1dB -0.02 dB. With the
+  two other changes in place Nx=10 gave 0.07 dB more than Nx=8 at the same P1dB, and Nx=12
+  0.02 dB more again.
+* PPF input coupling from 6 to 10 pF: gain +0.11 dB, P1dB -0.03 dB. Raising the emitter's wire
+  load by the 21 fF of larger bottom plate moved the gain by under 0.01 dB.
+* Pair-to-pre-EF coupling from 2 to 3 pF, with the collector's wire load raised by 6 fF of
+  bottom plate: gain -0.02 dB at x_rc_lo_hot_hv, because the collector's pole lost more than
+  the smaller divider gave. Not kept.
+* R_deg 2 % higher traded 0.10 dB of gain for 0.10 dB of P1dB, as the pair's limit predicts.
+  Not kept.
+* A termination of shorter rppd, whose contact heads do not follow the sheet corner, was worked
+  out from the kit's rppd card and not simulated. At 0.5 um it would lift the bcs termination
+  by 1 % at 85 C (0.04 dB) and cost ss_hot 0.15 dB, because the heads' temperature coefficient
+  runs against the body's. Not tried.
+
+With the pre-EFs at Nx=10, the 10 pF coupling and 66, 68, 70 or 72 sink units, P1dB at
+x_rc_hi_cold read +0.01, +0.06, +0.11 and +0.16 dBm and the supply current at tt 27.4, 27.8,
+28.2 and 28.6 mA. We took 70 units. The supply current is then 0.2 mA above the plan's aim of
+28 mA and 1.8 mA inside the 30 mA row.
+
+``make crossings`` at commit b967b11 (a clean clone, 11 min on 8 cores) meets every binding row
+at every corner and crossing:
+
+==================  ==============  ==============  ==============
+figure              before          after           where
+==================  ==============  ==============  ==============
+least gain          -4.15 dB        -3.86 dB        x_rc_lo_hot_hv
+gain at ss_hot      -3.36 dB        -3.13 dB        ss_hot
+least input P1dB    -0.29 dBm       +0.10 dBm       x_rc_hi_cold
+input P1dB at tt    1.10 dBm        1.32 dBm        tt
+P1dB at ss_cold     0.40 dBm        0.69 dBm        ss_cold
+supply current      25.3 mA         28.25 mA        tt
+==================  ==============  ==============  ==============
+
+At x_rc_hi_cold and 0 dBm the pre-EF now keeps 0.36 mA of its 6.8 mA at the trough, and of the
+0.95 dB of compression the pair takes 0.60 dB, the pre-EFs 0.24 dB and the drivers 0.11 dB
+(the copy with 70 units). The model follows the transistors within 0.12 dB over the band at
+every crossing, the most at x_rc_hi_cold.
+
+The same run finds ``vce_floor`` missed at x_rc_hi (ff transistors, wcs passives, 85 C,
+1.89 V): the pair dips to 0.363 V at 1.5 GHz and 0 dBm, before and after the change. The wcs
+termination and gain drive the pair over its whole collector range at 85 C, where its DC Vce
+is least (0.407 V at ff_hot). It stands in ``signoff/pending``.
+
 Passives under mismatch
 -----------------------
 

@@ -129,8 +129,13 @@ the first cut, and worked cases by hand (E1 to E5).
    * - crossings
      - The signed-off five corners leave out the crossings of process, supply and temperature, where the first cut's latch at x_rc_hi was found.
      - medium
-     - ``make crossings`` runs the whole circuit's ``sparam``, ``drive`` and ``p1db`` benches on the extracted core and the input buffer's compression bench at x_slow_hv, x_fast_lv, x_rc_hi and x_rc_lo, and holds each figure to the rows that apply at every corner.
-     - Commit cd28e11 (third cut, detector fixed): every row met at the four crossings. Least gain -2.93 dB (x_rc_lo), least input P1dB 1.31 dBm (x_rc_hi), largest phase error 0.65 degrees, largest imbalance 0.017 dB at a 0 dBm LO (x_fast_lv), largest Vce 1.35 V, zero-crossing error at most 1.94 degrees. The first run, at commit 823d0af on the first cut, also met every row. The buffer's compression bench alone gives -0.05 dBm at x_rc_hi and -0.09 dBm at x_slow_hv, as it reads 1.3 to 2 dB below the whole circuit at the signed-off corners too, and it is printed, not held to a row.
+     - ``crossings/wakquad-crossings.toml`` adds seven crossings (slow and cold at high supply, fast and hot at low supply, and each sort of passives against the other sort of transistors) to the whole IP's configuration, and ``make crossings`` has signoff hold every spec row there.
+     - ``make crossings`` at commit b967b11: every binding row met at the seven crossings, least gain -3.86 dB (x_rc_lo_hot_hv), least input P1dB +0.10 dBm (x_rc_hi_cold). ``vce_floor`` misses at x_rc_hi (0.363 V on the pair) and stands in ``signoff/pending``.
+   * - crossings RC
+     - Gain -4.15 dB (ss, bcs passives, 85 C) and P1dB -0.29 dBm (ff, wcs passives, -40 C, 1.71 V).
+     - low
+     - Pre-EFs Nx=10, 70 sink units, 10 pF coupling.
+     - ``make crossings``, commit b967b11: -3.86 dB, +0.10 dBm.
    * - passives
      - Nothing showed that the kit's statistical models move two identical rppd or cap_cmim apart, so the mismatch row could have held on matched passives by construction.
      - medium
