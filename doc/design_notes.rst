@@ -545,7 +545,7 @@ x_rc_hi_cold read +0.01, +0.06, +0.11 and +0.16 dBm and the supply current at tt
 28.2 and 28.6 mA. We took 70 units. The supply current is then 0.2 mA above the plan's aim of
 28 mA and 1.8 mA inside the 30 mA row.
 
-``make crossings`` at commit b967b11 (a clean clone, 11 min on 8 cores) meets every binding row
+``make crossings`` at commit b967b11 (a clean clone, 10 min 29 s on 8 cores) meets every binding row
 at every corner and crossing:
 
 ==================  ==============  ==============  ==============

@@ -138,9 +138,9 @@ is -2.37 dB, the imbalance 0.0114 dB and the phase error 0.645 deg, and every ro
 stretch goal for P1dB (2.31 dBm against 3 dBm), as with the earlier cuts.
 
 The core's own row (``signoff/quad_core.toml``, bench ``benches/quad_core_ac.sp``) drives INP
-and INN from 10 ohm through the PPF's 6 pF input coupling and 4.6 kohm bias resistors, biases
+and INN from 10 ohm through the PPF's 10 pF input coupling and 5 kohm bias resistors, biases
 the sinks from a one-emitter mirror reference at 0.5 mA, and loads each output with 150 fF. In
-``signoff run signoff/quad_core.toml`` on commit c4cd5f6 the extracted core's phase error over
+``signoff run signoff/quad_core.toml`` on commit b7ce7dd the extracted core's phase error over
 1.5 to 6 GHz is 0.63 to 0.65 deg over the five corners.
 
 Sink returns
