@@ -524,12 +524,13 @@ p1db levels cut to -20, -3, -1, 0, 1 and 2 dBm:
   fixed by the pair's Vce at ff_hot, gain taken at the pair costs P1dB one for one. The gain
   had to come from the stages after the collectors, and P1dB from the pre-EFs' current.
 * Pre-EF sinks from 56 to 66 units: P1dB +0.43 dB at x_rc_hi_cold and +0.26 dB at tt, gain
-  -0.02 dB from the larger drain capacitance, supply current +2.1 mA.
-* Pre-EFs at Nx=8 in place of Nx=6: gain +0.14 dB at x_rc_lo_hot_hv, P1dB -0.02 dB. With the
+  -0.03 dB from the larger drain capacitance, supply current +2.1 mA.
+* Pre-EFs at Nx=8 in place of Nx=6: gain +0.13 dB at x_rc_lo_hot_hv, P1dB -0.02 dB. With the
   two other changes in place Nx=10 gave 0.07 dB more than Nx=8 at the same P1dB, and Nx=12
   0.02 dB more again.
-* PPF input coupling from 6 to 10 pF: gain +0.11 dB, P1dB -0.03 dB. Raising the emitter's wire
-  load by the 21 fF of larger bottom plate moved the gain by under 0.01 dB.
+* PPF input coupling from 6 to 10 pF: gain +0.10 dB, P1dB -0.03 dB (both with the former wire
+  load). Raising the emitter's wire load by the 21 fF of larger bottom plate moved the gain by
+  under 0.01 dB.
 * Pair-to-pre-EF coupling from 2 to 3 pF, with the collector's wire load raised by 6 fF of
   bottom plate: gain -0.02 dB at x_rc_lo_hot_hv, because the collector's pole lost more than
   the smaller divider gave. Not kept.
@@ -545,8 +546,8 @@ x_rc_hi_cold read +0.01, +0.06, +0.11 and +0.16 dBm and the supply current at tt
 28.2 and 28.6 mA. We took 70 units. The supply current is then 0.2 mA above the plan's aim of
 28 mA and 1.8 mA inside the 30 mA row.
 
-``make crossings`` at commit b967b11 (a clean clone, 10 min 29 s on 8 cores) meets every binding row
-at every corner and crossing:
+``make crossings`` at commit b967b11 (a clean clone, 10 min 29 s on 8 cores) meets every
+binding row at every corner and crossing:
 
 ==================  ==============  ==============  ==============
 figure              before          after           where
