@@ -122,20 +122,14 @@ forced-states: layout-report
 	    [ "$$(grep -c 'within 5 % = 1,' build/blocks/forced/$$corner.$$state.log)" = 2 ] || status=1; \
 	done; done; exit $$status
 
-# Both supply ramps over the mismatch samples at ss_cold: every sample must come up live and
-# within the peak, live, settling and ripple rows
-MISMATCH_SAMPLES := 30
-MISMATCH_JOBS ?= 2
+# Configurations that include signoff/wakquad.toml and add rows or corners, run outside CI:
+# both supply ramps with every power-up row held in each mismatch sample at ss_cold, and the
+# whole IP at the crossings that the signed-off corners leave out
 powerup-mismatch: check-generated layout model
-	@status=0; \
-	$(SIGNOFF) sim $(CONFIG) powerup powerup_slow --corner ss_cold --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/powerup-mismatch || status=1; \
-	$(TCLSH) measure/powerup_mismatch.tcl build/powerup-mismatch $(CONFIG) ss_cold $(MISMATCH_SAMPLES) || status=1; \
-	exit $$status
+	$(SIGNOFF) run extra/wakquad-powerup-mismatch.toml --only spec -j $(JOBS)
 
-# The whole IP at the crossings that the signed-off corners leave out, held to the same rows
-CROSSINGS := crossings/wakquad-crossings.toml
 crossings: check-generated layout model
-	$(SIGNOFF) run $(CROSSINGS) --only spec -j $(JOBS)
+	$(SIGNOFF) run extra/wakquad-crossings.toml --only spec -j $(JOBS)
 
 # Additive noise at 3 GHz from .noise at the op point, against the carrier at a 0 dBm LO,
 # at each corner; the figures go to doc/noise.csv

@@ -497,7 +497,7 @@ there, so the next gain is likely in the pre-EFs and their load.
 Crossings of passives against transistors
 -----------------------------------------
 
-``make crossings`` runs the spec rows through signoff on ``crossings/wakquad-crossings.toml``,
+``make crossings`` runs the spec rows through signoff on ``extra/wakquad-crossings.toml``,
 which adds seven crossings of process, passives, supply and temperature to the five
 signed-off corners. Its first run (commit 7d0d0b2) missed two binding rows, both at 6 GHz.
 

@@ -129,7 +129,7 @@ the first cut, and worked cases by hand (E1 to E5).
    * - crossings
      - The signed-off five corners leave out the crossings of process, supply and temperature, where the first cut's latch at x_rc_hi was found.
      - medium
-     - ``crossings/wakquad-crossings.toml`` adds seven crossings (slow and cold at high supply, fast and hot at low supply, and each sort of passives against the other sort of transistors) to the whole IP's configuration, and ``make crossings`` has signoff hold every spec row there.
+     - ``extra/wakquad-crossings.toml`` adds seven crossings (slow and cold at high supply, fast and hot at low supply, and each sort of passives against the other sort of transistors) to the whole IP's configuration, and ``make crossings`` has signoff hold every spec row there.
      - ``make crossings`` at commit b967b11: every binding row met at the seven crossings, least gain -3.86 dB (x_rc_lo_hot_hv), least input P1dB +0.10 dBm (x_rc_hi_cold). ``vce_floor`` misses at x_rc_hi (0.363 V on the pair) and stands in ``signoff/pending``.
    * - crossings RC
      - Gain -4.15 dB (ss, bcs passives, 85 C) and P1dB -0.29 dBm (ff, wcs passives, -40 C, 1.71 V).

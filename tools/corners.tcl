@@ -1,6 +1,6 @@
 namespace eval corners {
     # The five signed-off corners repeat the locked limits, and the crossings repeat
-    # crossings/wakquad-crossings.toml
+    # extra/wakquad-crossings.toml
     variable table {
         tt             {mos tt res typ cap typ hbt typ vdd 1.8  temp 27}
         ss_cold        {mos ss res wcs cap wcs hbt wcs vdd 1.71 temp -40}

@@ -41,10 +41,10 @@ Other targets, run outside CI:
 | `make layout` | draws the core into `build/gds/quad_core.gds` |
 | `make layout-report` | extracts the core and prints each PPF net's capacitance against the extraction budget |
 | `make picture` | redraws `doc/quad_core.png` from the GDS |
-| `make crossings` | `signoff run` of the spec rows on `crossings/wakquad-crossings.toml`, the whole IP at the five corners and seven crossings of process, passives, supply and temperature |
+| `make crossings` | `signoff run` of the spec rows on `extra/wakquad-crossings.toml`, the whole IP at the five corners and seven crossings of process, passives, supply and temperature |
 | `make supply-sweep` | the supply from 0 to 1.95 V and back at the five corners, with every snap and the hysteresis |
 | `make forced-states` | starts from a dead base line and from the helper held off, at 1.71 and 1.89 V at the five corners |
-| `make powerup-mismatch` | the 100 ns and 1 ms supply ramps over the 30 mismatch samples at ss_cold, each sample held to the power-up rows |
+| `make powerup-mismatch` | `signoff run` of the spec rows on `extra/wakquad-powerup-mismatch.toml`, which holds every power-up row in each of 30 mismatch samples at ss_cold on the 100 ns and 1 ms ramps |
 | `make review` | block benches of the input buffer and the PPF |
 | `make model` | compiles `model/wakquad.va` into `build/wakquad.osdi` (`make test` does this too) |
 | `make datasheet-tables RUN=FOLDER` | writes `doc/datasheet_tables.rst` from a whole sign-off run in the clean clone FOLDER |
@@ -81,6 +81,6 @@ The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 | model/ | the Verilog-A model of the whole IP and the fit of its parameters |
 | tools/ | the corner table, the block-bench runner, the sweep runner and plot script, the generators of `benches/hbt_probes.inc` and `benches/nodeset.inc`, and the datasheet tables' generator |
 | signoff/ | the locked limits, the configurations that CI runs and the pending list |
-| crossings/ | the configuration that adds the crossings to `signoff/wakquad.toml`, run by `make crossings` outside CI |
+| extra/ | configurations that include `signoff/wakquad.toml` and add the crossings or the power-up rows over mismatch, run by `make crossings` and `make powerup-mismatch` outside CI |
 | tests/ | measurement tests, their cases, and the planted faults |
 | doc/ | the datasheet, design notes, the design review, the layout note with its picture, and the model sweeps with their tables and pictures in `doc/sweeps/` |
