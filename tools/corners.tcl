@@ -1,29 +1,60 @@
 namespace eval corners {
-    # The five signed-off corners repeat the locked limits, and the crossings repeat
-    # extra/wakquad-crossings.toml
-    variable table {
-        tt             {mos tt res typ cap typ hbt typ vdd 1.8  temp 27}
-        ss_cold        {mos ss res wcs cap wcs hbt wcs vdd 1.71 temp -40}
-        ss_hot         {mos ss res wcs cap wcs hbt wcs vdd 1.71 temp 85}
-        ff_cold        {mos ff res bcs cap bcs hbt bcs vdd 1.89 temp -40}
-        ff_hot         {mos ff res bcs cap bcs hbt bcs vdd 1.89 temp 85}
-        x_slow_hv      {mos ss res wcs cap wcs hbt wcs vdd 1.89 temp -40}
-        x_fast_lv      {mos ff res bcs cap bcs hbt bcs vdd 1.71 temp 85}
-        x_rc_hi        {mos ff res wcs cap wcs hbt bcs vdd 1.89 temp 85}
-        x_rc_hi_cold   {mos ff res wcs cap wcs hbt bcs vdd 1.71 temp -40}
-        x_rc_lo        {mos ss res bcs cap bcs hbt wcs vdd 1.71 temp -40}
-        x_rc_lo_hot    {mos ss res bcs cap bcs hbt wcs vdd 1.71 temp 85}
-        x_rc_lo_hot_hv {mos ss res bcs cap bcs hbt wcs vdd 1.89 temp 85}
+    # The signed-off corners of the locked limits, then the crossings of the configuration
+    # that adds them, so that block benches run at the corners that signoff runs
+    variable sources {signoff/wakquad.limits.toml extra/wakquad-crossings.toml}
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable table {}
+}
+
+# Every [[corner]] table of a configuration, in the terms of the kit's corner sections
+proc corners::parse {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set found {}
+    foreach block [lrange [split [string map [list "\n\[\[corner\]\]" \x01] \n$text] \x01] 1 end] {
+        set corner [dict create process tt res typ cap typ hbt typ]
+        foreach line [split $block \n] {
+            if {[string match {\[*} [string trim $line]]} {
+                break
+            }
+            if {[regexp {^\s*(\w+)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
+                dict set corner $key $value
+            }
+        }
+        foreach key {name vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "$path: a \[\[corner\]\] table has no $key"
+            }
+        }
+        dict set found [dict get $corner name] [list mos [dict get $corner process] \
+                res [dict get $corner res] cap [dict get $corner cap] hbt [dict get $corner hbt] \
+                vdd [dict get $corner vdd] temp [dict get $corner temp]]
     }
+    if {![dict size $found]} {
+        error "$path holds no \[\[corner\]\] table"
+    }
+    return $found
+}
+
+proc corners::load {} {
+    variable sources
+    variable root
+    variable table
+    if {![dict size $table]} {
+        foreach path $sources {
+            set table [dict merge $table [parse [file join $root $path]]]
+        }
+    }
+    return $table
 }
 
 proc corners::names {} {
-    variable table
-    dict keys $table
+    dict keys [load]
 }
 
 proc corners::get {name} {
-    variable table
+    set table [load]
     if {![dict exists $table $name]} {
         error "unknown corner '$name' (known: [join [dict keys $table] {, }])"
     }
