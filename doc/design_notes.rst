@@ -217,6 +217,23 @@ worst samples are 20.7 mA of live supply current (sample 7), 3.04 % and 3.87 mV 
 settling (sample 1) and 0.0003 % from the live op point (sample 24). The 1 ms ramp's 8.88 % is
 the closest to its row, against 2.36 % for the nominal devices.
 
+The samples are now judged by signoff: ``extra/wakquad-powerup-mismatch.toml`` includes the
+whole IP's configuration and holds each of the nine power-up rows with ``samples = 30`` at
+ss_cold. With the pre-EFs' larger sinks (see "Crossings of passives against transistors") its
+run (``make powerup-mismatch`` at commit 9596254, 11 min 21 s on 8 cores) misses
+``powerup_idd_peak_slow`` in sample 1 alone, at 10.42 % against 10 %. The other samples reach
+7.39 % at most, and every other row holds in every sample.
+
+* The same deck with the former buffer gives 8.88 % in that sample, so the larger pre-EF sinks
+  raised it.
+* Sample 1 draws a large VB_PAIR drop, 0.52 V at 1.71 V. At the helper's release, near 1.53 V
+  on the 1 ms ramp, the pair's emitters and MNR's drain fall to 0.15 V and MNR enters triode.
+  The gate line rises 57 mV to hold MNR's current, and the pre-EF sinks, which sit at 0.56 V,
+  carry 7.9 mA each against 6.6 mA at the end of the ramp (probes of the sample's own deck).
+* The mend is a gate line for the pre-EF sinks referred to their own Vds, so that the pair's
+  collapse below the supply range does not reach them. It adds a port to the bias and the
+  buffer, so it waits for a design review, and the miss stands in ``signoff/pending``.
+
 Bias
 ----
 
